@@ -1,0 +1,84 @@
+beglna bias: operating point of the cascode and the bias mirror, enabled
+* ------------------------------------------------------------------------------
+* bias.spice   cascode and mirror operating point, enabled
+* ------------------------------------------------------------------------------
+
+.include ../ip/beglna.spice
+.include fixture.spice
+
+Xpkg  vdd   feed 0 package
+Xbias iref  feed 0 biasgen
+
+* EN held high
+Ven   enx   0    pulse({vdd} 0 1 100p 100p 1 2)
+Ren   enx   en   1k
+
+Rin   rfin  0    50
+Rout  rfout 0    50
+
+Xdut  rfin rfout vdd 0 iref en beglna
+
+* fT replica of one Q1 device, biased from the operating point below
+Vftc  ftc   0    dc 1
+Vftb  ftb   0    dc 0.8 ac 1
+XQft  ftc   ftb  0 0 npn13G2 Nx=8
+
+.control
+op
+
+* ==============================================================================
+* Operating point
+* ==============================================================================
+
+let vbe1     = v(xdut.b1) - v(xdut.e1)
+let vce1     = v(xdut.xcore.c1) - v(xdut.e1)
+let vce2     = v(xdut.c2) - v(xdut.xcore.c1)
+let vce_ref  = v(xdut.xcore.cref)
+let iref_pin = i(v.xbias.vref)
+let ic1      = i(l.xdut.xae1.l1) - i(l.xdut.xab1.l1)
+let vce_max  = vce1
+if vce2 > vce1
+  let vce_max = vce2
+end
+let mirror_ratio    = ic1 / iref_pin
+let iref_headroom_v = v(vdd) - v(iref)
+
+* a disabled or collapsed bias would still give numbers, so refuse them
+if iref_pin < 50u
+  echo "Error: reference pin current is only $&iref_pin A"
+  quit 1
+end
+if ic1 < 1m
+  echo "Error: Q1 collector current is only $&ic1 A"
+  quit 1
+end
+
+* ==============================================================================
+* fT of one Q1 device
+* ==============================================================================
+
+* the replica runs at Q1's own terminal voltages and heats as Q1 does
+alter vftc dc = $&vce1
+alter vftb dc = $&vbe1
+ac dec 40 1G 1T
+
+* extrapolated at 20 GHz, well inside the -20 dB/decade slope of h21
+let h21 = mag(i(vftc) / i(vftb))
+meas ac h21_20g find h21 at=20G
+if h21_20g < 1
+  echo "Error: h21 at 20 GHz is only $&h21_20g"
+  quit 1
+end
+let ft_ghz = 20 * h21_20g
+
+* ==============================================================================
+* Figures
+* ==============================================================================
+
+echo "vce_max = $&op1.vce_max"
+echo "vce_ref = $&op1.vce_ref"
+echo "mirror_ratio = $&op1.mirror_ratio"
+echo "iref_headroom_v = $&op1.iref_headroom_v"
+echo "ft_ghz = $&ft_ghz"
+.endc
+.end

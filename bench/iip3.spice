@@ -1,0 +1,43 @@
+beglna iip3: two-tone input IP3 at 30 GHz
+* ------------------------------------------------------------------------------
+* iip3.spice   two equal tones at 29.9 and 30.1 GHz
+* ------------------------------------------------------------------------------
+
+.include ../ip/beglna.spice
+.include fixture.spice
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+* each tone -30 dBm available, about 20 dB under the expected IIP3
+.param pav_dbm = -30
+.param vtone   = {2*sqrt(2*50*1e-3*pow(10, pav_dbm/10))}
+
+* EN starts low, because npn13G2 self-heating stalls at zero current
+Ven   enx   0     pulse(0 {vdd} 2n 100p 100p 1 2)
+Ren   enx   en    1k
+
+Vf1   nsrc  nmid  dc 0 sin(0 {vtone} 29.9G)
+Vf2   nmid  0     dc 0 sin(0 {vtone} 30.1G)
+Rsrc  nsrc  rfin  50
+Rload rfout 0     50
+
+* ==============================================================================
+* Macro
+* ==============================================================================
+
+Xpkg  vdd  feed 0 package
+Xbias iref feed 0 biasgen
+Xdut  rfin rfout vdd 0 iref en beglna
+
+* The 10 ns window from 92 ns holds whole periods of every tone and product,
+* and starts after the bias has settled.
+.control
+save v(nsrc) v(rfout)
+tran 1p 102n 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata iip3.txt v(nsrc) v(rfout)
+.endc
+.end

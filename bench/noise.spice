@@ -1,0 +1,32 @@
+beglna noise: noise figure at 30 GHz from .noise
+* ------------------------------------------------------------------------------
+* noise.spice   noise figure at 30 GHz, 50 ohm source and load
+* ------------------------------------------------------------------------------
+
+.include ../ip/beglna.spice
+.include fixture.spice
+
+Xpkg  vdd  feed 0 package
+Xbias iref feed 0 biasgen
+Ven   enx  0    {vdd}
+Ren   enx  en   1k
+
+* source and load are noiseless, and 4kT0R of the source is added below,
+* because ngspice does not honour a resistor's own temperature in .noise
+Vsrc  nsrc  0     dc 0 ac 1
+Rsrc  nsrc  rfin  50 noisy=0
+Rload rfout 0     50 noisy=0
+
+Xdut  rfin rfout vdd 0 iref en beglna
+
+.control
+op
+noise v(rfout) Vsrc lin 1 30G 30G
+setplot noise1
+let t0 = 290
+let kb = 1.380649e-23
+let f  = 1 + inoise_spectrum^2 / (4*kb*t0*50)
+let nf_db = 10*log10(f)
+echo "nf_db = $&nf_db"
+.endc
+.end

@@ -1,0 +1,51 @@
+beglna wake: collector current and cascode VCE over an EN pulse
+* ------------------------------------------------------------------------------
+* wake.spice   enable, settle and disable transient
+* ------------------------------------------------------------------------------
+
+.include ../ip/beglna.spice
+.include fixture.spice
+
+Xpkg  vdd   feed 0 package
+Xbias iref  feed 0 biasgen
+
+* EN rises at 5 ns and falls at 205 ns; the run starts from the disabled state
+Ven   enx   0    pulse(0 {vdd} 5n 100p 100p 200n 1)
+Ren   enx   en   1k
+
+Rin   rfin  0    50
+Rout  rfout 0    50
+
+Xdut  rfin rfout vdd 0 iref en beglna
+
+.control
+tran 20p 260n 0 20p
+
+* ==============================================================================
+* Cascode
+* ==============================================================================
+
+let ic1  = i(l.xdut.xae1.l1) - i(l.xdut.xab1.l1)
+let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
+let vce2 = v(xdut.c2) - v(xdut.xcore.c1)
+
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) i(l.xdut.xlo.l1) ic1 vce1 vce2
+
+* ==============================================================================
+* Power, enabled
+* ==============================================================================
+
+* supply pin and reference pin over the 10 ns before EN falls
+let isupply = i(v.xpkg.vpin) + i(v.xbias.vref)
+let power_w = -1
+meas tran power_w avg isupply from=195n to=205n
+if power_w = -1
+  echo "Error: no enabled supply average"
+  quit 1
+end
+let power_mw = power_w * v(xpkg.src)[0] * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,117 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   design review findings and their cover
+.. ------------------------------------------------------------------------------
+
+=====================
+beglna design review
+=====================
+
+1 Method
+========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the specification and the plan. Each finding below is a
+concrete case worked through the plan by hand from the kit's model cards,
+with no circuit simulation. A second reading of the plan added cases S1 to S3.
+Severity is serious where a row of the specification would fail as planned,
+and moderate where a device rating or a margin is broken.
+
+2 Findings
+==========
+
+The table lists each failing case with its fix and the row or run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2 pF cascode base capacitor behind 15 pH resonates at 29 GHz, so
+       Q2's base is inductive up to 60 GHz and the core's output conductance
+       turns negative near 60 GHz (K of -0.4 at tt, -0.7 at fast_cold).
+     - serious
+     - Cb2 of 0.5 pF inside the core at Q2's base, and Ro, an rppd across
+       the output coil Lo.
+     - sparam k_min, delta_max and mu_min at every corner, fast_cold the
+       worst; terminate at fast_cold
+   * - R2
+     - The cascode output is about 4 kohm with 37 fF, so the shunt-L,
+       series-C output match has a Q near 3.3, and S22 reaches -6.5 dB at 28
+       and 32 GHz.
+     - serious
+     - Ro lowers the Q of the output node.
+     - sparam s22_max_db at every corner
+   * - R3
+     - fT falls by a quarter from tt to slow_hot and the passives' Q falls
+       from 10 to 8.3 with the metal's temperature coefficient, so the gain
+       falls about 3.5 dB, below 11 dB from the first planned 13 dB at tt.
+     - serious
+     - 300 uA an emitter on 16 emitters (4.8 mA), and a typical S21 target
+       of at least 14.5 dB with lines and Ro in.
+     - sparam s21_db and amplify gain_db at slow_hot; bias ft_ghz at every
+       corner
+   * - R4
+     - 1% of collector current is 0.3 mV of Vbe, so the clamped bias node
+       must settle over 8 time constants, about 120 ns at the planned 15 ns.
+     - serious
+     - The bias node's time constant is held at 8 ns or less at slow_cold,
+       and R1 Cb2 is bounded directly.
+     - wake wake_ns at every corner, slow_cold the worst
+   * - R5
+     - On the enable edges Q2 can carry milliamperes at a Vce up to 2.2 V,
+       over the 1.3 V limit and the model's 1.6 V rating.
+     - moderate
+     - Vb2 rises before Q1 conducts and Q1's bias node falls before Vb2, by
+       time constants and inverter order.
+     - the project's row vce_peak from wake, at 2.4 V at every corner
+   * - R6
+     - One Qref against two Q1 instances has a ratio sigma of about 12%, so
+       a 7 mA design draws 20.7 mW in its worst of 20 samples.
+     - moderate
+     - Nominal collector current at most 5.5 mA.
+     - power_mismatch and s21_mismatch over 20 seeds
+   * - R7
+     - In a plain beta-helper mirror Qref runs at 2 Vbe (1.72 V), over the
+       model's 1.6 V rating, and hotter than Q1.
+     - moderate
+     - Rc from the helper's base to Qref's collector puts Vce(Qref) near
+       Vce1.
+     - bias vce_ref and mirror_ratio at every corner
+   * - R8
+     - With the reference switch open the helper's base floats, and its beta
+       of about 1200 at 85 C multiplies any leakage into it.
+     - moderate
+     - MNc3 clamps the helper's base when disabled.
+     - off idd_off_ua at 85 C at every corner
+   * - S1
+     - Q2's base capacitor and its ground return carry no inductance in any
+       bench, and the extraction adds none. With 15 pH, 0.5 pF resonates at
+       58 GHz, above which the common-base stage can show negative
+       resistance, so K could pass on a macro that oscillates.
+     - serious
+     - Cb2's ground plate is brought out on its own core pin, gb2, and
+       returned to VSS through 15 pH at Q = 10 in every bench, schematic and
+       extracted. Cb2 and Ro are sized with it present.
+     - sparam k_min and mu_min at every corner
+   * - S2
+     - A supply-current figure cannot see an oscillation above 60 GHz,
+       because the on-chip decoupling bypasses the package and gear at 1 ps
+       damps an 80 GHz oscillation by about 1.6% a step.
+     - serious
+     - ring_pct is the largest ringing of the supply-pin current and of Q1's
+       and Q2's currents, with the ringing window run at fine steps after
+       the bias has settled.
+     - terminate ring_pct at every corner
+   * - S3
+     - The reference pin needs two cold Vbe (about 1.80 V) plus the switch
+       drop at 2.0 V and -40 C, above the 1.85 V that the port promises.
+     - moderate
+     - The budget is redone with cold Vbe, the helper runs at a lower
+       current density and the reference switch drops a few tens of mV.
+     - the project's row iref_headroom from bias, at 2.0 V at every corner
