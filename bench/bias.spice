@@ -60,16 +60,15 @@ end
 * the replica runs at Q1's own terminal voltages and heats as Q1 does
 alter vftc dc = $&vce1
 alter vftb dc = $&vbe1
-ac dec 40 1G 1T
 
-* extrapolated at 20 GHz, well inside the -20 dB/decade slope of h21
+* h21 at 20 GHz, well inside its -20 dB/decade slope, extrapolated to unity
+ac lin 1 20G 20G
 let h21 = mag(i(vftc) / i(vftb))
-meas ac h21_20g find h21 at=20G
-if h21_20g < 1
-  echo "Error: h21 at 20 GHz is only $&h21_20g"
+if h21 < 1
+  echo "Error: h21 at 20 GHz is only $&h21"
   quit 1
 end
-let ft_ghz = 20 * h21_20g
+let ft_ghz = 20 * h21
 
 * ==============================================================================
 * Figures

@@ -20,6 +20,7 @@ Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
 * a transient, because a failed operating point would pass for one silently
+save i(v.xpkg.vpin)
 tran 50p 60n 0 50p
 
 let idd_off   = -1

@@ -19,6 +19,7 @@ Rout  rfout 0    50
 Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
+save i(l.xdut.xlo.l1)
 tran 10p 100n 0 10p
 
 * Q2 collector current in the output coil

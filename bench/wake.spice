@@ -19,6 +19,8 @@ Rout  rfout 0    50
 Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
+save v(en) v(xdut.e1) v(xdut.xcore.c1) v(xdut.c2) v(xpkg.src)
+save i(l.xdut.xlo.l1) i(l.xdut.xae1.l1) i(l.xdut.xab1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
 tran 20p 260n 0 20p
 
 * ==============================================================================

@@ -24,70 +24,128 @@ XRb2b vb2 b2b vss  rsil w=2u l=1.5u
 * 0.35 pF with its 15 pH return resonates near 70 GHz, above the band
 XCb2  vb2 gb2 cap_cmim w=15.3u l=15.3u
 
-* bleeder keeps c1 from floating up while Q1 is off
+* 73 kohm bleeder, 15 uA (0.3% of Ic). Without it c1 floats up to about
+* Vb2 - 0.5 V while Q1 is off, and Vce1 reads 1.33 V when Q1 reaches 1%.
 XRbl  c1  vss vss rppd w=0.5u l=142u
 
 * ==============================================================================
 * Vb2 divider
 * ==============================================================================
 
+* Vb2 = VDD/2 + Vbe(diodes), so Vce1 and Vce2 share the supply. The diodes run
+* at a seventh of Q2's current density. That puts Vce1 near 1.13 V at 2.4 V
+* and makes it fall by about 0.2 mV/K, as fast as its Vt ln(100) rise on the
+* enable edges grows, so both edges keep their margin hot and cold.
+
+* 28 mV at 2.4 V
 XMPd  dtop voff vdd  vdd sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+
+* 1.27 kohm each, 0.33 mA at 2.4 V; half the Thevenin resistance of 2.5 kohm
+* halves the shift of Vb2 with Q2's base current (15 uA at slow_hot)
 XR1   dtop vdiv vss  rppd w=0.5u l=2.2u
 XR2   vdiv dd1  vss  rppd w=0.5u l=2.2u
+
+* 15 kohm in each diode's base lifts the string by Ib Rbd, so vdiv follows
+* Q2's base-current drop as beta moves over the corners
 XQd1  dd1  db1  dd2  vss npn13G2 Nx=8
 XRbd1 dd1  db1  vss  rppd w=0.5u l=29u
 XQd2  dd2  db2  vss  vss npn13G2 Nx=8
 XRbd2 dd2  db2  vss  rppd w=0.5u l=29u
+
+* 3.75 pF sets a 5 ns rise. A faster Vb2 charges c1 through Q2 with more than
+* 1% of Ic while Vce2 is still near VDD.
 XCd   vdiv vss  cap_cmim w=50u l=50u
+
+* 400 ohm keeps Cd off Q2's base at RF
 XRs   vdiv vb2  vss  rppd w=0.5u l=0.5u
+
+* weak clamp, so Vb2 falls over several ns and Q2's Cjc current stays small
 XMNc2 vdiv voff vss  vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ==============================================================================
 * Beta-helper mirror
 * ==============================================================================
 
+* about 30 mV at 300 uA. The well is tied to the pin, so no body effect adds
+* to the drop, and the reference pin keeps 0.29 V to VDD at slow_cold, 2.0 V.
 XMPr  hb   bgate iref iref sg13_hv_pmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XRc   hb   cref vss rppd w=1u l=3.4u
+
+* 2 kohm drops Vce(Qref) from 2 Vbe to just under Vce1 (0.92 V at tt)
+XRc   hb   cref vss rppd w=1u l=7.6u
+
+* one emitter against sixteen in Q1. Its thermal time constant is about 10 ns
+* against 5 ns for Q1, so Ic overshoots while Qref warms. Qref runs cooler
+* than Q1 to keep that tail near 1%; at 1.25 Vce1 it reached 2% at slow_cold.
 XQref cref bref vss  vss npn13G2 Nx=1
+
+* eight emitters at about 25 uA lower Vbe(Qh) by 45 mV against Nx=2, for
+* the reference pin's headroom
 XQh   vdd  hb   hel  vss npn13G2 Nx=8
+
+* 41 kohm, 20 uA pull-down keeps the helper on through transients
 XRh   hel  vss  vss  rppd w=0.5u l=79u
+
+* 1 pF holds hb to 0.3 V/ns, so the helper charges the 4 pF bias node with
+* about 1 mA. A faster hb drew a spike of about 3 mA from the supply, whose
+* ringing in Lo read as Q2 current while c1 still sat 0.16 V high.
+XChb  hb   vss  cap_cmim w=25.8u l=25.8u
+
+* base feeds 1:16, so the base-current drops match over beta
 XRbref hel bref vss rppd w=0.5u l=7.7u
 XRb1   hel bias vss rppd w=4u   l=3.8u
-XMNc1 bias boff vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMNc3 hb   boff vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* clamps: the 4 pF bias node falls within 1 ns. The helper's base is held by
+* MNc3 before MPr opens and by MNc4, on MPr's own gate, until MPr is on, so
+* the charge of the reference pin and MPr's channel charge go to VSS and do
+* not kick the helper.
+XMNc1 bias boff   vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMNc3 hb   boff   vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNc4 hb   bgate  vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ==============================================================================
 * Enable
 * ==============================================================================
 
+* Vb2 must be up before Q1 conducts and Q1 off before Vb2 falls. Each group
+* gets an inverter with one leg through an rppd into a cap_cmim: the bias
+* release waits 13 to 21 ns for Vb2 (within 30 mV of final by then), and the
+* Vb2 clamp follows the bias clamp by 5 to 7 ns. Three inverters after each
+* RC node square the slow ramp before it reaches a clamp.
+
 XMN1  enb  en   vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP1  enb  en   vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bias release delayed, clamp fast
+* bias release delay, 22 kohm and 1 pF
 XMPa  ra   enb  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRa   ra   bon  vss rppd w=0.5u l=42u
 XMNa  bon  enb  vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCa   bon  vss  cap_cmim w=25.8u l=25.8u
-XMNb1  bs1  bon  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPb1  bs1  bon  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNb2  bs2  bs1  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPb2  bs2  bs1  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bias clamp drive
+XMNb1 bs1  bon  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPb1 bs1  bon  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNb2 bs2  bs1  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPb2 bs2  bs1  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNb  boff bs2  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPb  boff bs2  vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNb4  bs4  boff vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPb4  bs4  boff vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNb5  bgate bs4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPb5  bgate bs4 vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Vb2 release fast, clamp delayed
+* MPr gate, two stages after the clamps; the weak pull-down turns MPr on slowly
+XMNb4 bs4  boff vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPb4 bs4  boff vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNb5 bgate bs4 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPb5 bgate bs4 vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Vb2 clamp delay, 14 kohm and 0.5 pF
 XMPv  von  enb  vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNv  rv   enb  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRv   von  rv   vss rppd w=0.5u l=27u
 XCv   von  vss  cap_cmim w=18.3u l=18.3u
-XMNw1  vs1  von  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPw1  vs1  von  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNw2  vs2  vs1  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPw2  vs2  vs1  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Vb2 clamp drive
+XMNw1 vs1  von  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPw1 vs1  von  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNw2 vs2  vs1  vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPw2 vs2  vs1  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNw  voff vs2  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPw  voff vs2  vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -95,13 +153,18 @@ XMPw  voff vs2  vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=
 * Wire loads
 * ==============================================================================
 
-XW1 c1   vss cparasitic c=6f
-XW2 vb2  vss cparasitic c=4f
-XW3 hb   vss cparasitic c=3f
-XW4 hel  vss cparasitic c=4f
-XW5 bref vss cparasitic c=2f
-XW6 cref vss cparasitic c=2f
-XW7 enb  vss cparasitic c=3f
-XW8 boff vss cparasitic c=4f
-XW9 voff vss cparasitic c=4f
+XW1  c1    vss cparasitic c=6f
+XW2  vb2   vss cparasitic c=4f
+XW3  vdiv  vss cparasitic c=4f
+XW4  dtop  vss cparasitic c=3f
+XW5  hb    vss cparasitic c=5f
+XW6  hel   vss cparasitic c=4f
+XW7  bref  vss cparasitic c=2f
+XW8  cref  vss cparasitic c=2f
+XW9  enb   vss cparasitic c=4f
+XW10 bon   vss cparasitic c=2f
+XW11 von   vss cparasitic c=2f
+XW12 boff  vss cparasitic c=5f
+XW13 bgate vss cparasitic c=6f
+XW14 voff  vss cparasitic c=5f
 .ends lna_core
