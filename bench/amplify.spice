@@ -29,6 +29,8 @@ Xpkg  vdd  feed 0 package
 Xbias iref feed 0 biasgen
 Xdut  rfin rfout vdd 0 iref en beglna
 
+* 1 ps steps read the gain about 0.1 dB below 0.5 ps steps, on the low side
+* of the row.
 .control
 save v(nsrc) v(rfout)
 tran 1p 102.2n 0 1p

@@ -32,10 +32,12 @@ Xbias iref feed 0 biasgen
 Xdut  rfin rfout vdd 0 iref en beglna
 
 * The 10 ns window from 92 ns holds whole periods of every tone and product,
-* and starts after the bias has settled.
+* and starts after the bias has settled. Steps are held at 0.5 ps, because at
+* 1 ps the truncation control shortens a quarter of the steps in the window
+* and the run read IIP3 2.6 dB low. 0.25 ps agreed with 0.5 ps within 0.02 dB.
 .control
 save v(nsrc) v(rfout)
-tran 1p 102n 0 1p
+tran 0.5p 102.2n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.txt v(nsrc) v(rfout)

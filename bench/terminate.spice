@@ -60,11 +60,12 @@ Xdut4  rfin4 0      vdd4 0 iref4 en4 beglna
 
 * The bias settles at coarse steps. The run then pauses at 199 ns and resumes
 * with the step limit at tstep (0.125 ps), because gear at 1 ps damps an 80 GHz
-* oscillation faster than a slow one grows. At 0.25 ps gear still takes about
-* 1.1/ns off a 118 GHz mode of the open-output copy, five times its own damping
-* at tt. ngspice rereads the limit when a transient resumes, and nostepsizelimit
-* sets it to tstop/50 before that.
+* oscillation faster than a slow one grows, and at 0.25 ps it still takes about
+* 0.7/ns off a 118 GHz one. ngspice rereads the limit when a transient resumes,
+* and nostepsizelimit sets it to tstop/50 before that.
 .control
+
+* supply pin, Q1 emitter return and Q2 collector access of each copy
 save i(v.xpkg1.vpin) i(l.xdut1.xae1.l1) i(l.xdut1.xac2.l1)
 save i(v.xpkg2.vpin) i(l.xdut2.xae1.l1) i(l.xdut2.xac2.l1)
 save i(v.xpkg3.vpin) i(l.xdut3.xae1.l1) i(l.xdut3.xac2.l1)

@@ -13,15 +13,25 @@
 * Input match
 * ==============================================================================
 
+* The match values were sized from the impedance into b1 (16.4 - j39 ohm at
+* 30 GHz at tt) and then refined by simulation over the four corners.
+
 Xpadi  rfin  pi1   vss pad
 Xtli1  pi1   ti1   vss swcpw len=100u
+
+* 0.93 pF, DC block and part of the high-pass L match
 XCin   ti1   na    cap_cmim w=24.9u l=24.9u
+
+* shunt coil, lifts the base resistance to 50 ohm with Ls
 XLp    na    nb    vss coil ind=164p cp=8f
+
+* series coil, leaves the base just capacitive for Lp to tune out
 XLs    na    ls1   vss coil ind=33.5p cp=3f
 Xtli2  ls1   ti2   vss swcpw len=30u
 Xab1   ti2   b1    access
 
-* cold end of Lp, RF short and bias feed
+* cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
+* resonance of Lp with Cb1 near 9 GHz
 XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
 XRdb   nb    ndb   vss rppd w=4u l=0.4u
 XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
@@ -30,6 +40,7 @@ XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
 * Core
 * ==============================================================================
 
+* Q1's emitter and Cb2's plate each reach the ground plane through 15 pH
 Xae1   e1    vss   access
 Xagb2  gb2   vss   access
 Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
@@ -40,8 +51,15 @@ Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 
 Xac2   c2    tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
+
+* resonates the output node (about 960 ohm and 42 fF into c2) at 30 GHz
 XLo    no    nvdd  vss coil ind=246p cp=10f
+
+* 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner,
+* and keeps the output conductance positive up to 60 GHz
 XRo    no    nvdd  vss rppd w=2u l=3.3u
+
+* 94 fF series arm of the shunt-L match to 50 ohm
 XCout  no    to1   cap_cmim w=7.91u l=7.91u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
@@ -50,7 +68,10 @@ Xpado  rfout po1   vss pad
 * Supply
 * ==============================================================================
 
+* wide 30 ohm line from the supply pad
 Xtvdd  vdd   nvdd  vss swcpw len=100u z0=30
+
+* 2 pF local decoupling, damped by 40 ohm and 8 pF against the package's 1 nH
 XCdd   nvdd  vss   cap_cmim w=36.5u l=36.5u
 XRdd   nvdd  nddp  vss rppd w=4u l=0.35u
 XCddp  nddp  vss   cap_cmim w=73u l=73u

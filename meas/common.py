@@ -7,6 +7,7 @@ import math
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 POINTS_PER_PERIOD = 32
 PERIOD_TOLERANCE  = 1e-3
@@ -140,8 +141,8 @@ def amplitudes(time, values, frequencies, start, stop):
             raise Fault(f"window {start:g} to {stop:g} s holds {periods:.4f} "
                         f"periods of {frequency:g} Hz, not a whole number")
 
-    # Linear interpolation of a sine sampled at T/16 reads it 0.1 dB low, so
-    # a record coarser than the resampling grid is refused.
+    # A record coarser than the resampling grid is refused, because even a
+    # spline through T/16 samples misreads the small third-order products.
     shortest = 1 / max(frequencies)
     span = (time > start) & (time < stop)
     step = np.diff(np.concatenate(([start], time[span], [stop]))).max()
@@ -151,7 +152,11 @@ def amplitudes(time, values, frequencies, start, stop):
 
     count = max(math.ceil(POINTS_PER_PERIOD * duration / shortest), np.count_nonzero(span))
     grid = start + duration * np.arange(count) / count
-    samples = np.interp(grid, time, values)
+    # Resample by a cubic spline, because linear interpolation between the
+    # uneven steps of a transient reads a sine low and makes false products.
+    # ngspice can write a time point twice at a breakpoint, so keep the last.
+    keep = np.append(np.diff(time) > 0, True)
+    samples = CubicSpline(time[keep], values[keep])(grid)
 
     # Remove the bias first, so the leakage of a large DC level through the
     # period tolerance does not land in the tone bin.

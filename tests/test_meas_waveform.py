@@ -355,6 +355,29 @@ def test_iip3_of_known_tones(tmp_path, swap):
     assert result["gain_db"] == pytest.approx(20 * math.log10(10), abs=0.05)
 
 
+def test_iip3_small_products_on_uneven_steps(tmp_path):
+    # Products 53 dB under the tones, on 1 ps steps against a 33 ps period.
+    # As in a transient, a step is cut short where the waveform bends most,
+    # so the sampling follows the signal. Linear resampling of such a record
+    # made false products and read it 0.3 dB low.
+    time = [0.0]
+    while time[-1] < 12e-9:
+        bend = abs(two_tone(np.array([time[-1]]), 1.0)[0]) / 2
+        time.append(time[-1] + 1e-12 * (1 - 0.45 * bend))
+    time = np.array(time)
+    lower, upper = 2 * F1 - F2, 2 * F2 - F1
+    product = 0.1 * 10 ** (-53 / 20)
+    output = (two_tone(time, 0.1)
+              + product * np.cos(2 * np.pi * lower * time + 0.3)
+              + product * np.cos(2 * np.pi * upper * time + 2))
+    columns = {"v(src)": two_tone(time, 0.02), "v(out)": output}
+    path = write_table(tmp_path / "small.dat", time, columns)
+
+    expected = dbm(0.01) + 53 / 2
+    result = figures("iip3", path, *iip3_args(dbm(0.01)))
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+
+
 def iip3_case():
     time = grid(12e-9, 1 / F2 / 80)
     x = two_tone(time, 0.01)
