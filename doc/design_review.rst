@@ -36,8 +36,8 @@ covers it.
        Q2's base is inductive up to 60 GHz and the core's output conductance
        turns negative near 60 GHz (K of -0.4 at tt, -0.7 at fast_cold).
      - serious
-     - Cb2 of 0.5 pF inside the core at Q2's base, and Ro, an rppd across
-       the output coil Lo.
+     - A small Cb2 inside the core at Q2's base (0.35 pF after S1), and Ro,
+       an rppd across the output coil Lo.
      - sparam k_min, delta_max and mu_min at every corner, fast_cold the
        worst; terminate at fast_cold
    * - R2
@@ -67,8 +67,10 @@ covers it.
      - On the enable edges Q2 can carry milliamperes at a Vce up to 2.2 V,
        over the 1.3 V limit and the model's 1.6 V rating.
      - moderate
-     - Vb2 rises before Q1 conducts and Q1's bias node falls before Vb2, by
-       time constants and inverter order.
+     - Vb2 rises before Q1 conducts and Q1's bias node falls before Vb2.
+       Inverter order alone gave no margin (vce_peak of 2.19 V at tt), so
+       two rppd and cap_cmim delays now hold the bias release 13 to 21 ns
+       after EN and the Vb2 clamp 5 to 7 ns after the bias clamp.
      - the project's row vce_peak from wake, at 2.4 V at every corner
    * - R6
      - One Qref against two Q1 instances has a ratio sigma of about 12%, so
@@ -96,22 +98,35 @@ covers it.
        resistance, so K could pass on a macro that oscillates.
      - serious
      - Cb2's ground plate is brought out on its own core pin, gb2, and
-       returned to VSS through 15 pH at Q = 10 in every bench, schematic and
-       extracted. Cb2 and Ro are sized with it present.
-     - sparam k_min and mu_min at every corner
+       returned to VSS through 15 pH at Q = 10 in every bench. With it in,
+       terminate found the case real (an oscillation at 91 and 123 GHz at
+       fast_cold). Cb2 is now 0.35 pF and each Q2 base has 10 ohm of rsil,
+       which keeps the resistance into c2 positive up to 200 GHz.
+     - terminate ring_pct at every corner, fast_cold the worst; sparam k_min
+       and mu_min at every corner
    * - S2
      - A supply-current figure cannot see an oscillation above 60 GHz,
        because the on-chip decoupling bypasses the package and gear at 1 ps
        damps an 80 GHz oscillation by about 1.6% a step.
      - serious
-     - ring_pct is the largest ringing of the supply-pin current and of Q1's
-       and Q2's currents, with the ringing window run at fine steps after
-       the bias has settled.
+     - ring_pct is the largest ringing of the supply-pin current, Q1's
+       emitter current and Q2's collector current of each copy. A zero-area
+       doublet kicks every copy after the bias has settled, and the window
+       after it runs at 0.125 ps.
      - terminate ring_pct at every corner
    * - S3
      - The reference pin needs two cold Vbe (about 1.80 V) plus the switch
        drop at 2.0 V and -40 C, above the 1.85 V that the port promises.
      - moderate
-     - The budget is redone with cold Vbe, the helper runs at a lower
-       current density and the reference switch drops a few tens of mV.
+     - The budget is redone with cold Vbe. The helper is an Nx = 8 device
+       at about 25 uA, 45 mV under the planned Vbe, and the 100 um reference
+       switch drops about 30 mV. The pin keeps 0.29 V at slow_cold.
      - the project's row iref_headroom from bias, at 2.0 V at every corner
+
+3 Status
+========
+
+Every covering row above was met in the schematic sign-off run of this
+version (`signoff run signoff/beglna.toml`), whose figures are in the
+results table of the README. None has yet been run on an extracted layout,
+because the core is not drawn yet.

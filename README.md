@@ -40,7 +40,7 @@ The figures below come from `signoff run signoff/beglna.toml` on the schematic (
 | S21 over 20 mirror-mismatch seeds, tt | at least 11 dB | 16.2 dB | tt, seed 1 |
 | Power over 20 mirror-mismatch seeds, tt | at most 20 mW | 14.2 mW | tt, seed 8 |
 | Noise figure, stretch, tt | at most 4 dB | 2.97 dB | tt |
-| Input IP3, stretch, tt | at least -8 dBm | -6.0 dBm | tt |
+| Input IP3, stretch, tt | at least -8 dBm | -3.4 dBm | tt |
 | Model gain against the transistors | within 0.5 dB | not measured | |
 
 The rows that the specification holds on extracted transistors are met on the schematic only, and the model's row is not measured. Both stand in signoff/pending, which CI prints.
