@@ -54,7 +54,8 @@ pending:
 # stretch row: two-tone input IP3 at the typical corner, kept in runs/
 iip3: deps
 	@mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt | tee runs/iip3.txt
+	@echo "# runs/iip3.txt, written by make iip3: two-tone schematic run at tt" > runs/iip3.txt
+	@$(SIGNOFF) sim $(CONFIG) iip3 --corner tt >> runs/iip3.txt; status=$$?; cat runs/iip3.txt; exit $$status
 
 clean:
 	rm -rf build
