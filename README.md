@@ -81,3 +81,4 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 | tests/ | pytest tests of meas/ on known two-ports and waveforms |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and one note for each design failure met |
+| runs/ | records of runs too long to repeat while working (runs/iip3.txt, from make iip3) |
