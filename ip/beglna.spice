@@ -55,8 +55,7 @@ Xtlo1  tc2   no    vss swcpw len=30u
 * resonates the output node (about 960 ohm and 42 fF into c2) at 30 GHz
 XLo    no    nvdd  vss coil ind=246p cp=10f
 
-* 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner,
-* and keeps the output conductance positive up to 60 GHz
+* 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
 XRo    no    nvdd  vss rppd w=2u l=3.3u
 
 * 94 fF series arm of the shunt-L match to 50 ohm

@@ -141,8 +141,7 @@ def amplitudes(time, values, frequencies, start, stop):
             raise Fault(f"window {start:g} to {stop:g} s holds {periods:.4f} "
                         f"periods of {frequency:g} Hz, not a whole number")
 
-    # A record coarser than the resampling grid is refused, because even a
-    # spline through T/16 samples misreads the small third-order products.
+    # a record coarser than the resampling grid is refused
     shortest = 1 / max(frequencies)
     span = (time > start) & (time < stop)
     step = np.diff(np.concatenate(([start], time[span], [stop]))).max()
@@ -154,9 +153,7 @@ def amplitudes(time, values, frequencies, start, stop):
     grid = start + duration * np.arange(count) / count
     # Resample by a cubic spline, because linear interpolation between the
     # uneven steps of a transient reads a sine low and makes false products.
-    # ngspice can write a time point twice at a breakpoint, so keep the last.
-    keep = np.append(np.diff(time) > 0, True)
-    samples = CubicSpline(time[keep], values[keep])(grid)
+    samples = CubicSpline(time, values)(grid)
 
     # Remove the bias first, so the leakage of a large DC level through the
     # period tolerance does not land in the tone bin.
