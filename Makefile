@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches run at the typical corner by the main job
 BENCHES := bias wake off step sparam noise amplify terminate
 
-.PHONY: all deps typical test pytest signoff pending iip3 clean
+.PHONY: all deps typical test pytest signoff pending iip3 crossings clean
 
 all: deps typical
 
@@ -56,6 +56,10 @@ iip3: deps
 	@mkdir -p runs
 	@echo "# runs/iip3.txt, written by make iip3: two-tone schematic run at tt" > runs/iip3.txt
 	@$(SIGNOFF) sim $(CONFIG) iip3 --corner tt >> runs/iip3.txt; status=$$?; cat runs/iip3.txt; exit $$status
+
+# shortest benches at the crossing corners outside the locked four, kept in runs/
+crossings: deps
+	tclsh crossings/run.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,40 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# run.tcl   shortest benches at the crossing corners
+# ------------------------------------------------------------------------------
+
+set config  crossings/crossings.toml
+set corners {slow_cold_high fast_hot_low passive_slow_hbt_fast passive_fast_hbt_slow}
+set benches {bias off noise sparam sparam_wide step wake terminate}
+set record  runs/crossings.txt
+
+# a shorter list of benches may be given on the command line
+if {$argc > 0} { set benches $argv }
+
+# ==============================================================================
+# One signoff sim over every crossing corner
+# ==============================================================================
+
+# Four workers, each a run folder of its own with one ngspice thread.
+file delete -force build/crossings
+set command [list signoff sim $config {*}$benches --corner [join $corners ,] \
+                 --samples 0 -j 4 --out build/crossings]
+set status [catch {exec {*}$command 2>@1} output]
+
+# ==============================================================================
+# Record, failures too
+# ==============================================================================
+
+set out [open $record w]
+puts $out "# runs/crossings.txt, written by make crossings (crossings/run.tcl)"
+puts $out "# [join $command { }]"
+puts $out "# corners: $corners"
+puts $out ""
+puts $out $output
+puts $out ""
+puts $out "exit status of signoff sim: $status"
+close $out
+
+set misses [regexp -all -line {^row .*, (missed|not measured)} $output]
+puts "runs/crossings.txt: $misses rows missed or not measured, signoff sim exit $status"
+exit [expr {$status != 0 || $misses > 0}]
