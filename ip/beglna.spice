@@ -28,7 +28,7 @@ XLp    na    nb    vss coil ind=164p cp=8f
 * series coil, leaves the base just capacitive for Lp to tune out
 XLs    na    ls1   vss coil ind=33.5p cp=3f
 Xtli2  ls1   ti2   vss swcpw len=30u
-Xab1   ti2   b1    access
+Xab1   ti2   b1a   access
 
 * cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
 * resonance of Lp with Cb1 near 9 GHz
@@ -40,26 +40,43 @@ XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
 * Core
 * ==============================================================================
 
-* Q1's emitter and Cb2's plate each reach the ground plane through 15 pH
-Xae1   e1    vss   access
-Xagb2  gb2   vss   access
+* Straps inside the core carry no extracted inductance, so they stand here in
+* series with each pin's access. Lengths are estimates until the core is drawn.
+
+* b1, 10 um from the pin between the Q1 halves to each half's base
+Xsb1   b1a   b1    strap len=10u wid=4u paths=2
+
+* e1, each Q1 half's emitter 5 um to the pin, which keeps the 15 pH access
+* that the input match was sized with
+Xse1   e1    e1a   strap len=5u  wid=8u paths=2
+Xae1   e1a   vss   access
+
+* Cb2's loop, from each Q2 base through its rsil to its half of Cb2 (5 um) and
+* down the plate's via stack (5 um). It replaces the 15 pH return, which made
+* the cascode's output resistance negative near 100 GHz.
+Xagb2  gb2   vss   strap len=10u wid=4u paths=2
+
+* c2, 8 um from both Q2 collectors to the pin
+Xsc2   c2    c2a   strap len=8u  wid=4u paths=2
+
 Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 
 * ==============================================================================
 * Output match
 * ==============================================================================
 
-Xac2   c2    tc2   access
+Xac2   c2a   tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
 
-* resonates the output node (about 960 ohm and 42 fF into c2) at 30 GHz
-XLo    no    nvdd  vss coil ind=246p cp=10f
+* resonates the output node (about 730 ohm and 54 fF into c2's access at
+* 30 GHz, tt) near the band centre
+XLo    no    nvdd  vss coil ind=236p cp=10f
 
 * 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
 XRo    no    nvdd  vss rppd w=2u l=3.3u
 
-* 94 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=7.91u l=7.91u
+* 100 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=8.1u l=8.1u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 

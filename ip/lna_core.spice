@@ -16,13 +16,17 @@ XQ1b  c1  b1  e1  vss  npn13G2 Nx=8
 XQ2a  c2  b2a c1  vss  npn13G2 Nx=8
 XQ2b  c2  b2b c1  vss  npn13G2 Nx=8
 
-* 10 ohm in each base damps the negative output resistance that Cb2's 15 pH
-* return gives from 70 to 160 GHz; more makes Q1 see an inductive load
+* 10 ohm in each base damps the cascode's output resistance above 60 GHz;
+* more makes Q1 see an inductive load
 XRb2a vb2 b2a vss  rsil w=2u l=1.5u
 XRb2b vb2 b2b vss  rsil w=2u l=1.5u
 
-* 0.35 pF with its 15 pH return resonates near 70 GHz, above the band
-XCb2  vb2 gb2 cap_cmim w=15.3u l=15.3u
+* Cb2, 0.35 pF in two halves, each drawn against its Q2 base with its bottom
+* plate on a via stack to the ground plane. Their loop is the gb2 strap in
+* beglna, and it must stay near 2.4 pH: with 15 pH the output resistance went
+* negative near 100 GHz and K fell to -0.35 at 134 GHz.
+XCb2a vb2 gb2 cap_cmim w=10.8u l=10.8u
+XCb2b vb2 gb2 cap_cmim w=10.8u l=10.8u
 
 * 73 kohm bleeder, 15 uA (0.3% of Ic). Without it c1 floats up to about
 * Vb2 - 0.5 V while Q1 is off, and Vce1 reads 1.33 V when Q1 reaches 1%.
@@ -167,4 +171,10 @@ XW11 von   vss cparasitic c=2f
 XW12 boff  vss cparasitic c=5f
 XW13 bgate vss cparasitic c=6f
 XW14 voff  vss cparasitic c=5f
+
+* estimates for the RF straps until extracted: b1 to both Q1 bases, e1 and
+* c2 at both halves
+XWb1 b1    vss cparasitic c=4f
+XWe1 e1    vss cparasitic c=3f
+XWc2 c2    vss cparasitic c=4f
 .ends lna_core

@@ -17,3 +17,16 @@ XL1 bond chip access ind={ind} q={q}
 L1  a  n1 {ind}
 XR1 n1 b  Rparasitic R={6.2832*30e9*ind/q}
 .ends access
+
+* strap inside the core, which Magic extracts no inductance for. paths equal
+* straps run in parallel. 0.47 pH/um is the S-CPW planning value,
+* Z0 sqrt(eeff)/c at 45 ohm and eeff 10, and also what the narrow-strip
+* formula gives for a 4 um Metal5 strap 5 um above a Metal1 ground plane.
+* R is the metal's sheet resistance times the squares.
+.subckt strap a b len=5u wid=4u rsh=0.088 paths=1
+.param lpm    = 0.47e-6
+.param lstrap = {lpm*len/paths}
+.param rstrap = {rsh*len/wid/paths}
+L1  a  n1 {lstrap}
+XR1 n1 b  Rparasitic R={rstrap}
+.ends strap
