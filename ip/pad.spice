@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pad.spice   RF pad and terminal access inductance
+* pad.spice   RF pad, terminal access and core strap inductance
 * ------------------------------------------------------------------------------
 *
 * Both follow the de-embedded transistor test structure of the 65-nm CMOS
@@ -18,11 +18,11 @@ L1  a  n1 {ind}
 XR1 n1 b  Rparasitic R={6.2832*30e9*ind/q}
 .ends access
 
-* strap inside the core, which Magic extracts no inductance for. paths equal
-* straps run in parallel. 0.47 pH/um is the S-CPW planning value,
-* Z0 sqrt(eeff)/c at 45 ohm and eeff 10, and also what the narrow-strip
-* formula gives for a 4 um Metal5 strap 5 um above a Metal1 ground plane.
-* R is the metal's sheet resistance times the squares.
+* strap inside the core, paths equal ones in parallel. Magic extracts no
+* inductance, so each stands outside the core. 0.47 pH/um is the S-CPW
+* planning value Z0 sqrt(eeff)/c at 45 ohm and eeff 10; a 4 um Metal5 strap
+* 5 um above a Metal1 ground plane gives 0.46 pH/um. rsh is Metal2 to Metal5
+* from the kit's interconnect table, vias left out.
 .subckt strap a b len=5u wid=4u rsh=0.088 paths=1
 .param lpm    = 0.47e-6
 .param lstrap = {lpm*len/paths}

@@ -1,0 +1,67 @@
+.. ------------------------------------------------------------------------------
+.. core-straps.rst   strap inductance of the core held outside it
+.. ------------------------------------------------------------------------------
+
+The core's RF straps had no inductance in any run
+=================================================
+
+Magic extracts no inductance, so the straps inside lna_core from its RF pins
+to the devices would vanish once the extracted core replaces the schematic.
+Each pH in Q1's emitter costs about 0.2 dB of S21, and each pH in Cb2's loop
+took about 0.6 ohm from the resistance into c2. Until now the schematic had
+no strap either, only the planned 15 pH access at each pin.
+
+Fix
+---
+
+Each strap is an inductance and a Rparasitic in ip/beglna.spice, in series
+with its pin, so it stays when the core is extracted. The lengths are
+estimates for the drawn core of the plan (Q1 halves either side of Qref, Q2
+above Q1, Cb2 halves at the Q2 bases) and will be replaced by the drawn
+lengths. The inductance is 0.47 pH/um, the S-CPW planning value Z0
+sqrt(eeff)/c at 45 ohm and eeff of 10. The narrow-strip formula gives
+0.46 pH/um for a 4 um Metal5 strap 5 um above a Metal1 ground plane. R is
+88 mohm/sq, the sheet resistance of Metal2 to Metal5 in the kit's
+interconnect table, times the squares, and vias are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Path
+     - Length, width, paths
+     - L
+     - R
+   * - Xsb1
+     - pin to each Q1 half's base
+     - 10 um, 4 um, 2
+     - 2.35 pH
+     - 0.11 ohm
+   * - Xse1
+     - each Q1 half's emitter to the pin, then the 15 pH access
+     - 5 um, 8 um, 2
+     - 1.18 pH
+     - 0.03 ohm
+   * - Xagb2
+     - each Q2 base through its rsil to its half of Cb2, and the via stack
+     - 10 um, 4 um, 2
+     - 2.35 pH
+     - 0.11 ohm
+   * - Xsc2
+     - both Q2 collectors to the pin
+     - 8 um, 4 um, 2
+     - 1.88 pH
+     - 0.09 ohm
+
+b1, e1 and c2 carry wire loads of 4, 3 and 4 fF in the core until they are
+extracted. The pins of the core keep their names, so the benches that probe
+b1, e1 and c2 read the device terminals.
+
+With the straps in, S22 at slow_cold and slow_hot peaked at 32 GHz (-8.23
+and -8.58 dB). Lo went from 246 to 236 pH and Cout from 94 to 100 fF, which
+brought the worst S22 to -9.32 dB at slow_cold. At slow_hot S21 fell from
+13.78 to 13.18 dB. Of the 0.6 dB, the shorter Cb2 loop took 0.28 dB, the
+emitter strap 0.13 dB, the wire loads 0.11 dB and the base strap 0.04 dB.
+The noise figure at slow_hot went from 3.99 to 3.97 dB. The run that shows
+the gain is ``signoff sim signoff/beglna.toml sparam --corner slow_hot
+--samples 0`` on the schematic.
