@@ -14,7 +14,8 @@ Cause
 -----
 
 An sp run of the core with the output match replaced by a 50 ohm port at
-c2's access, input match in place, gave the resistance into c2. At
+c2's access, input match in place, gave the resistance into c2 (the c2_port
+bench now makes this run and prints its minimum from 40 to 200 GHz). At
 fast_cold it was near zero from 90 to 120 GHz and -0.38 ohm at 104 GHz,
 with the rest of the output network nearly lossless there. The loop is Q2's
 base through its rsil and Cb2 to the ground plane, whose 15 pH return made
@@ -52,8 +53,8 @@ rsils stay at 10 ohm each, because less lowered both the margin and S21.
 
 With every strap of the core in place, the resistance into c2 falls
 steadily to 3.98 ohm at 200 GHz at fast_cold and stays between 3.6 and
-4.1 ohm up to 400 GHz. The table gives the minimum from 40 to 200 GHz and
-the wide K minimum on the schematic.
+4.1 ohm up to 400 GHz. The table gives r_c2_min_ohm of c2_port and k_min of
+sparam_wide on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +88,10 @@ The loop must stay near its estimate once drawn. At fast_cold twice the
 estimate (4.7 pH) left 3.48 ohm and K of 2.24, and three times (7 pH) gave
 K of 1.41 at 149 GHz. A run that shows the repair is
 ``signoff sim signoff/beglna.toml sparam_wide --corner fast_cold --samples 0``
-(k_min 2.22, mu_min 1.000002). The passive crossings run the same bench
-through the crossings configuration in bench/, because --at sets deck
-parameters only.
+(k_min 2.22, mu_min 1.000002), and the margin is
+``signoff sim signoff/beglna.toml c2_port --corner fast_cold --samples 0``
+(3.98 ohm). The passive crossings run the same benches through the
+crossings configuration in bench/, because --at sets deck parameters only.
 
 The mu minimum at 0.1 GHz
 -------------------------
