@@ -63,7 +63,7 @@ sparam_wide on the schematic.
      - Resistance into c2
      - K minimum, 0.1 to 200 GHz
    * - tt
-     - 5.34 ohm
+     - 5.33 ohm
      - 2.69 at 39 GHz
    * - slow_hot
      - 6.88 ohm
@@ -75,10 +75,10 @@ sparam_wide on the schematic.
      - 3.98 ohm
      - 2.22 at 39 GHz
    * - fast_cold at 2.0 V and 85 C
-     - 5.49 ohm
+     - 5.48 ohm
      - 2.89
    * - fast_cold, res and cap wcs, hbt bcs
-     - 3.44 ohm
+     - 3.42 ohm
      - 2.08
    * - slow_hot, res and cap bcs, hbt wcs
      - 6.95 ohm
