@@ -26,7 +26,7 @@ XCin   ti1   na    cap_cmim w=24.9u l=24.9u
 XLp    na    nb    vss coil ind=164p cp=8f
 
 * series coil, leaves the base just capacitive for Lp to tune out
-XLs    na    ls1   vss coil ind=33.5p cp=3f
+XLs    na    ls1   vss coil ind=24p cp=3f
 Xtli2  ls1   ti2   vss swcpw len=30u
 Xab1   ti2   b1a   access
 
@@ -70,13 +70,13 @@ Xtlo1  tc2   no    vss swcpw len=30u
 
 * resonates the output node (about 730 ohm and 54 fF into c2's access at
 * 30 GHz, tt) near the band centre
-XLo    no    nvdd  vss coil ind=236p cp=10f
+XLo    no    nvdd  vss coil ind=232p cp=10f
 
 * 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
 XRo    no    nvdd  vss rppd w=2u l=3.3u
 
-* 100 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=8.1u l=8.1u
+* 105 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=8.3u l=8.3u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 

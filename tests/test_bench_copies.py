@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# test_bench_copies.py   benches that copy lines of the macro
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def subcircuit(path, name):
+    lines, inside = [], False
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside and words and not line.startswith("*"):
+            lines.append(" ".join(words))
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def test_c2_port_follows_the_macro():
+    macro = set(subcircuit("ip/beglna.spice", "beglna"))
+    copied = [line for line in subcircuit("bench/c2_port.spice", "core_port")
+              if not line.startswith("Lfeed")]
+    assert len(copied) > 15
+    assert [line for line in copied if line not in macro] == []
