@@ -14,7 +14,8 @@
 * ==============================================================================
 
 * The match values were sized from the impedance into b1 (16.4 - j39 ohm at
-* 30 GHz at tt) and then refined by simulation over the four corners.
+* 30 GHz at tt) and then refined by simulation over the four corners, last
+* with the core's straps in.
 
 Xpadi  rfin  pi1   vss pad
 Xtli1  pi1   ti1   vss swcpw len=100u

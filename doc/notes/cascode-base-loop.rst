@@ -51,10 +51,11 @@ rsil to the plate and 5 um of via stack, 2.35 pH for the pair at 0.47 pH/um.
 That loop is the gb2 element in beglna, which replaces the 15 pH return. The
 rsils stay at 10 ohm each, because less lowered both the margin and S21.
 
-With every strap of the core in place, the resistance into c2 falls
-steadily to 3.98 ohm at 200 GHz at fast_cold and stays between 3.6 and
-4.1 ohm up to 400 GHz. The table gives r_c2_min_ohm of c2_port and k_min of
-sparam_wide on the schematic.
+With every strap of the core in place and the match centred again, the
+resistance into c2 falls steadily to 3.97 ohm at 200 GHz at fast_cold and
+stays between 3.6 and 4.1 ohm up to 400 GHz. The wide K minimum now lies
+between 36 and 42 GHz everywhere. The table gives r_c2_min_ohm of c2_port
+and k_min of sparam_wide on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -63,34 +64,34 @@ sparam_wide on the schematic.
      - Resistance into c2
      - K minimum, 0.1 to 200 GHz
    * - tt
-     - 5.33 ohm
-     - 2.69 at 39 GHz
+     - 5.32 ohm
+     - 2.66
    * - slow_hot
-     - 6.88 ohm
-     - 3.31 at 38 GHz
+     - 6.86 ohm
+     - 3.27
    * - slow_cold
-     - 4.97 ohm
-     - 2.36 at 36 GHz
+     - 4.95 ohm
+     - 2.35
    * - fast_cold
-     - 3.98 ohm
-     - 2.22 at 39 GHz
+     - 3.97 ohm
+     - 2.21
    * - fast_cold at 2.0 V and 85 C
      - 5.48 ohm
-     - 2.89
+     - 2.85
    * - fast_cold, res and cap wcs, hbt bcs
-     - 3.42 ohm
-     - 2.08
+     - 3.40 ohm
+     - 2.07
    * - slow_hot, res and cap bcs, hbt wcs
      - 6.95 ohm
-     - 3.60
+     - 3.56
 
 The loop must stay near its estimate once drawn. At fast_cold twice the
 estimate (4.7 pH) left 3.48 ohm and K of 2.24, and three times (7 pH) gave
-K of 1.41 at 149 GHz. A run that shows the repair is
+K of 1.35 at 149 GHz. A run that shows the repair is
 ``signoff sim signoff/beglna.toml sparam_wide --corner fast_cold --samples 0``
-(k_min 2.22, mu_min 1.000002), and the margin is
+(k_min 2.21, mu_min 1.000002), and the margin is
 ``signoff sim signoff/beglna.toml c2_port --corner fast_cold --samples 0``
-(3.98 ohm). The passive crossings run the same benches through the
+(3.97 ohm). The passive crossings run the same benches through the
 crossings configuration in bench/, because --at sets deck parameters only.
 
 The mu minimum at 0.1 GHz
@@ -98,10 +99,10 @@ The mu minimum at 0.1 GHz
 
 mu reads 1.000002 at 0.1 GHz at fast_cold, and its minimum is at 0.1 GHz at
 every corner. The two-port is nearly lossless there, because both ports
-look through their DC blocks, and S12 S21 is about 1e-11, so mu equals
+look through their DC blocks, and S12 S21 is below 1e-10, so mu equals
 1/|S22| to the printed digits. |S22| falls short of 1 by the output's loss
-behind the 100 fF of Cout, 1.9e-6 at fast_cold and 2.7e-6 to 4.1e-6 at the
+behind the 105 fF of Cout, 1.95e-6 at fast_cold and 2.9e-6 to 4.5e-6 at the
 other corners. The Touchstone file carries seven significant digits, which
 resolve |S22| to about 5e-8, so the figure is resolved. It is not a
-marginal case: at the same point K is 1454, and the port-2 form of mu is
-1.0058. mu rises to 1.0002 at 1 GHz and 1.02 at 10 GHz.
+marginal case: at the same point K is 1390, and the port-2 form of mu is
+1.0058. mu rises to 1.0003 at 1 GHz and 1.03 at 10 GHz.

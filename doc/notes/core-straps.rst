@@ -58,10 +58,33 @@ extracted. The pins of the core keep their names, so the benches that probe
 b1, e1 and c2 read the device terminals.
 
 With the straps in, S22 at slow_cold and slow_hot peaked at 32 GHz (-8.23
-and -8.58 dB). Lo went from 246 to 236 pH and Cout from 94 to 100 fF, which
-brought the worst S22 to -9.32 dB at slow_cold. At slow_hot S21 fell from
-13.78 to 13.18 dB. Of the 0.6 dB, the shorter Cb2 loop took 0.28 dB, the
-emitter strap 0.13 dB, the wire loads 0.11 dB and the base strap 0.04 dB.
-The noise figure at slow_hot went from 3.99 to 3.97 dB. The run that shows
-the gain is ``signoff sim signoff/beglna.toml sparam --corner slow_hot
---samples 0`` on the schematic.
+and -8.58 dB), and S21 at slow_hot fell from 13.78 to 13.19 dB. Of that
+0.6 dB, the shorter Cb2 loop took 0.28 dB, the emitter strap 0.13 dB, the
+wire loads 0.11 dB and the base strap 0.04 dB. The match was then centred
+again over the four corners: Lo from 246 to 232 pH, Cout from 94 to 105 fF
+and Ls from 33.5 to 24 pH. Lp stays at 164 pH, because each pH less raised
+the noise figure at slow_hot by about 0.02 dB. The sparam and noise runs on
+the schematic gave the figures below, before the straps and after the
+straps and the new match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - S21 at slow_hot
+     - 13.78 dB
+     - 13.23 dB
+   * - worst S11, 28 to 32 GHz
+     - -9.77 dB (slow_hot)
+     - -10.16 dB (slow_hot)
+   * - worst S22, 28 to 32 GHz
+     - -9.09 dB (slow_cold)
+     - -9.51 dB (slow_cold)
+   * - noise figure at slow_hot
+     - 3.99 dB
+     - 3.96 dB
+
+The run that shows the gain is ``signoff sim signoff/beglna.toml sparam
+--corner slow_hot --samples 0``.
