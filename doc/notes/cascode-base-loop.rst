@@ -92,7 +92,7 @@ K of 1.35 at 149 GHz. A run that shows the repair is
 (k_min 2.21, mu_min 1.000002), and the margin is
 ``signoff sim signoff/beglna.toml c2_port --corner fast_cold --samples 0``
 (3.97 ohm). The passive crossings run the same benches through the
-crossings configuration in bench/, because --at sets deck parameters only.
+crossings configuration under crossings/, because --at sets deck parameters only.
 
 The mu minimum at 0.1 GHz
 -------------------------
