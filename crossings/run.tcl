@@ -5,7 +5,7 @@
 
 set config  crossings/crossings.toml
 set corners {slow_cold_high fast_hot_low passive_slow_hbt_fast passive_fast_hbt_slow}
-set benches {bias off noise sparam sparam_wide step wake terminate}
+set benches {bias off noise sparam sparam_wide c2_port step wake terminate}
 set record  runs/crossings.txt
 
 # a shorter list of benches may be given on the command line
