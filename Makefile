@@ -6,18 +6,50 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/beglna.toml
 
+# KLayout's Python (the kit's PCells, EXTBlock, pictures) and Magic
+KPYTHON ?= $(PYTHON_EXE)
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/gds/lna_core.gds
+
 # every configuration in signoff/, the included parts and locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # benches run at the typical corner by the main job
 BENCHES := bias wake off step sparam noise amplify terminate
 
-.PHONY: all deps typical test pytest signoff pending iip3 clean
+.PHONY: all deps gds png typical test pytest signoff pending iip3 clean
 
 all: deps typical
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ==============================================================================
+# Drawn core
+# ==============================================================================
+
+gds: $(GDS)
+
+# npn13G2 with 2 to 10 emitters from the kit's PCell; Nx = 1 is read from
+# sg13g2_pr.gds itself
+build/gds/npn13G2_kit.gds: layout/kit_npn.py
+	@mkdir -p build/gds
+	$(KPYTHON) layout/kit_npn.py $@ 2 3 4 5 6 7 8 9 10
+
+$(GDS): layout/lna_core.tcl layout/extblock.py build/gds/npn13G2_kit.gds
+	@rm -f build/gds/lna_core_magic.gds $@
+	LNA_CORE_GDS=build/gds/lna_core_magic.gds LNA_CORE_NPN=build/gds/npn13G2_kit.gds \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl > build/gds/lna_core_magic.log 2>&1 \
+	    || { cat build/gds/lna_core_magic.log; exit 1; }
+	@grep "lna_core.tcl:" build/gds/lna_core_magic.log
+	@test -s build/gds/lna_core_magic.gds || { cat build/gds/lna_core_magic.log; exit 1; }
+	$(KPYTHON) layout/extblock.py build/gds/lna_core_magic.gds $@
+
+png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: $(GDS) layout/png.py
+	$(KPYTHON) layout/png.py $(GDS) $@ 1600
 
 # ==============================================================================
 # Main job: every bench at the typical corner
@@ -32,7 +64,7 @@ typical:
 # Tests and sign-off
 # ==============================================================================
 
-test: deps pytest signoff pending
+test: deps gds pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

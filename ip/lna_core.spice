@@ -149,22 +149,4 @@ XMPw2 vs2  vs1  vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 XMNw  voff vs2  vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPw  voff vs2  vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-XW1  c1    vss cparasitic c=6f
-XW2  vb2   vss cparasitic c=4f
-XW3  vdiv  vss cparasitic c=4f
-XW4  dtop  vss cparasitic c=3f
-XW5  hb    vss cparasitic c=5f
-XW6  hel   vss cparasitic c=4f
-XW7  bref  vss cparasitic c=2f
-XW8  cref  vss cparasitic c=2f
-XW9  enb   vss cparasitic c=4f
-XW10 bon   vss cparasitic c=2f
-XW11 von   vss cparasitic c=2f
-XW12 boff  vss cparasitic c=5f
-XW13 bgate vss cparasitic c=6f
-XW14 voff  vss cparasitic c=5f
 .ends lna_core

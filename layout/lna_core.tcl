@@ -1,0 +1,654 @@
+# ------------------------------------------------------------------------------
+# lna_core.tcl   Magic drawing of the LNA core
+# ------------------------------------------------------------------------------
+
+# ==============================================================================
+# Device sizes
+# ==============================================================================
+
+# One row a device of ip/lna_core.spice, with its nodes in the netlist's
+# order. w and l in um; n is Nx of an npn13G2 and ng of a MOS device (w is the
+# total width). The cascode, Qref, Cb2 and the Q2 base rsils are placed by
+# name below; every other device is drawn in the bias row in this order, and
+# every other cap_cmim over it.
+
+set devices {
+    {Q1a    npn13G2      {c1 b1 e1}            -      -      8}
+    {Q1b    npn13G2      {c1 b1 e1}            -      -      8}
+    {Q2a    npn13G2      {c2 b2a c1}           -      -      8}
+    {Q2b    npn13G2      {c2 b2b c1}           -      -      8}
+    {Rb2a   rsil         {vb2 b2a}             2      1.5    -}
+    {Rb2b   rsil         {vb2 b2b}             2      1.5    -}
+    {Cb2    cap_cmim     {vb2 gb2}             15.3   15.3   -}
+    {Qref   npn13G2      {cref bref vss}       -      -      1}
+    {Rbl    rppd         {c1 vss}              0.5    142    -}
+    {Rs     rppd         {vdiv vb2}            0.5    0.5    -}
+    {Rc     rppd         {hb cref}             1      7.6    -}
+    {Rbref  rppd         {hel bref}            0.5    7.7    -}
+    {Rb1    rppd         {hel bias}            4      3.8    -}
+    {Qh     npn13G2      {vdd hb hel}          -      -      8}
+    {Rh     rppd         {hel vss}             0.5    79     -}
+    {MPr    sg13_hv_pmos {hb bgate iref iref}  100    0.45   10}
+    {MNc3   sg13_hv_nmos {hb boff vss vss}     4      0.45   1}
+    {MNc4   sg13_hv_nmos {hb bgate vss vss}    4      0.45   1}
+    {MNc1   sg13_hv_nmos {bias boff vss vss}   10     0.45   2}
+    {MPd    sg13_hv_pmos {dtop voff vdd vdd}   80     0.45   8}
+    {R1     rppd         {dtop vdiv}           0.5    2.2    -}
+    {R2     rppd         {vdiv dd1}            0.5    2.2    -}
+    {Qd1    npn13G2      {dd1 db1 dd2}         -      -      8}
+    {Rbd1   rppd         {dd1 db1}             0.5    29     -}
+    {Qd2    npn13G2      {dd2 db2 vss}         -      -      8}
+    {Rbd2   rppd         {dd2 db2}             0.5    29     -}
+    {MNc2   sg13_hv_nmos {vdiv voff vss vss}   1      1      1}
+    {Cd     cap_cmim     {vdiv vss}            50     50     -}
+    {Chb    cap_cmim     {hb vss}              25.8   25.8   -}
+    {MN1    sg13_hv_nmos {enb en vss vss}      2      0.45   1}
+    {MP1    sg13_hv_pmos {enb en vdd vdd}      4      0.45   1}
+    {MPa    sg13_hv_pmos {ra enb vdd vdd}      2      0.45   1}
+    {Ra     rppd         {ra bon}              0.5    42     -}
+    {MNa    sg13_hv_nmos {bon enb vss vss}     4      0.45   1}
+    {Ca     cap_cmim     {bon vss}             25.8   25.8   -}
+    {MNb1   sg13_hv_nmos {bs1 bon vss vss}     1      0.45   1}
+    {MPb1   sg13_hv_pmos {bs1 bon vdd vdd}     2      0.45   1}
+    {MNb2   sg13_hv_nmos {bs2 bs1 vss vss}     1      0.45   1}
+    {MPb2   sg13_hv_pmos {bs2 bs1 vdd vdd}     2      0.45   1}
+    {MNb    sg13_hv_nmos {boff bs2 vss vss}    2      0.45   1}
+    {MPb    sg13_hv_pmos {boff bs2 vdd vdd}    4      0.45   1}
+    {MNb4   sg13_hv_nmos {bs4 boff vss vss}    1      0.45   1}
+    {MPb4   sg13_hv_pmos {bs4 boff vdd vdd}    2      0.45   1}
+    {MNb5   sg13_hv_nmos {bgate bs4 vss vss}   1      4      1}
+    {MPb5   sg13_hv_pmos {bgate bs4 vdd vdd}   4      0.45   1}
+    {MPv    sg13_hv_pmos {von enb vdd vdd}     4      0.45   1}
+    {MNv    sg13_hv_nmos {rv enb vss vss}      2      0.45   1}
+    {Rv     rppd         {von rv}              0.5    27     -}
+    {Cv     cap_cmim     {von vss}             18.3   18.3   -}
+    {MNw1   sg13_hv_nmos {vs1 von vss vss}     1      0.45   1}
+    {MPw1   sg13_hv_pmos {vs1 von vdd vdd}     2      0.45   1}
+    {MNw2   sg13_hv_nmos {vs2 vs1 vss vss}     1      0.45   1}
+    {MPw2   sg13_hv_pmos {vs2 vs1 vdd vdd}     2      0.45   1}
+    {MNw    sg13_hv_nmos {voff vs2 vss vss}    2      0.45   1}
+    {MPw    sg13_hv_pmos {voff vs2 vdd vdd}    4      0.45   1}
+}
+
+# ports in the order of the .subckt line; the RF ones are drawn at the edge of
+# the cascode, the rest at the right-hand end of their tracks
+set ports {b1 e1 c2 gb2 bias vdd vss iref en}
+
+# ==============================================================================
+# RF straps as drawn
+# ==============================================================================
+
+# Neither inductance nor wire resistance is extracted, so the straps below are
+# modelled outside the core from these figures (um; TM1 is TopMetal1).
+#
+#   strap  from                         to                       metal  length  width
+#   b1     Q1 base strips               left edge                M1+M2  35.8    1.9
+#   e1     Q1 emitter bars              bottom edge              M3     8.0     14.8
+#   c2     Q2 collector strips          top edge at the centre   M3     26.0    2.7
+#   gb2    Cb2 bottom plate             bottom edge              M5     1.5     16.5
+#   Cb2    Q2 base strips to the rsils  (each side)              M1     3.8     0.32
+#          rsil to Cb2 top plate        (each side)              TM1    1.5     1.64
+#
+# The lengths are checked against the drawing by the strap report at the end.
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set output [expr {[info exists ::env(LNA_CORE_GDS)] ? $::env(LNA_CORE_GDS) : "$root/build/gds/lna_core_magic.gds"}]
+set kitnpn [expr {[info exists ::env(LNA_CORE_NPN)] ? $::env(LNA_CORE_NPN) : "$root/build/gds/npn13G2_kit.gds"}]
+
+drc off
+units microns
+snap internal
+
+# The kit's npn13G2 cells keep their own layers only when read as read-only.
+gds readonly true
+gds rescale false
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $kitnpn
+
+cellname create lna_core
+load lna_core
+
+proc fail {message} {
+    puts stderr "lna_core.tcl: $message"
+    exit 1
+}
+
+proc g {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc device {name} {
+    foreach row $::devices {
+        if {[lindex $row 0] eq $name} {return $row}
+    }
+    fail "no device $name in the size table"
+}
+
+# ==============================================================================
+# Painting
+# ==============================================================================
+
+# Painting metal over a contact would erase it, so every contact is painted
+# last, in the order drawn.
+set contacts {}
+
+proc rect {layer x1 y1 x2 y2} {
+    set area [list [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]]
+    if {[string match via* $layer]} {
+        lappend ::contacts [list $layer $area]
+        return
+    }
+    box values {*}$area
+    paint $layer
+}
+
+proc paint_contacts {} {
+    foreach item $::contacts {
+        lassign $item layer area
+        box values {*}$area
+        paint $layer
+    }
+}
+
+proc patch {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# square via stack between two metals (1 to 6), one pad size a level
+set metals {- m1 m2 m3 m4 m5 m6 m7}
+set cuts   {- via1 via2 via3 via4 via5 via6}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            patch via5 $x $y 0.62 0.62
+            patch m6 $x $y 1.64 1.64
+        } else {
+            patch [lindex $::cuts $level] $x $y 0.38 0.38
+        }
+    }
+}
+
+proc label_at {name layer x y} {
+    box values [g $x] [g $y] [g $x] [g $y]
+    label $name c $layer
+}
+
+# ==============================================================================
+# Placing
+# ==============================================================================
+
+# kit generators: drawn at the origin first, so that the child's labels can
+# be read before the instance is moved to x y (its lower-left corner)
+proc generate {name generator params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$params
+    set cell [instance list celldef $name]
+    load $cell
+    select top cell
+    set ::own($name) [box values]
+    set index [port first]
+    while {$index >= 0} {
+        set label [port $index name]
+        box values 0 0 0 0
+        findlabel $label
+        lassign [box values] x1 y1 x2 y2
+        set ::labels($name,$label) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        set index [port $index next]
+    }
+    load lna_core
+    set ::cellof($name) $cell
+}
+
+proc place {name x y} {
+    select cell $name
+    move to [g $x] [g $y]
+    select clear
+    lassign $::own($name) x1 y1 x2 y2
+    set ::offset($name) [list [expr {[g $x] - $x1}] [expr {[g $y] - $y1}]]
+    set ::size($name)   [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# a label's place in the child's own coordinates
+proc child_pin {name label} {
+    if {![info exists ::labels($name,$label)]} {fail "$name has no label $label"}
+    return $::labels($name,$label)
+}
+
+# the same in the top cell, once placed
+proc pin {name label} {
+    lassign [child_pin $name $label] x y
+    lassign $::offset($name) dx dy
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# npn13G2 from the kit's cells, origin at the first emitter
+set npn_width  1.85
+set npn_left   3.35
+set npn_bottom 3.33
+set npn_top    3.78
+
+proc npn {name x y} {
+    set count [lindex [device $name] 5]
+    set cell [expr {$count == 1 ? "npn13G2" : "npn13G2_nx$count"}]
+    if {[cellname list exists $cell] == 0} {fail "no kit cell $cell for $name"}
+    box values [g $x] [g $y] [g $x] [g $y]
+    getcell $cell child 0 0
+    identify $name
+    select clear
+    set ::origin($name) [list [g $x] [g $y]]
+    return [expr {($count - 1) * $::npn_width}]
+}
+
+# terminals of an npn13G2 in the top cell: collector and base strips on M1,
+# emitter bar on M2, as x1 y1 x2 y2
+proc npn_strip {name which} {
+    lassign $::origin($name) x y
+    set span [expr {([lindex [device $name] 5] - 1) * $::npn_width}]
+    switch $which {
+        c {return [list [expr {$x - 0.925}] [expr {$y + 1.02}]  [expr {$x + $span + 0.925}] [expr {$y + 1.46}]]}
+        b {return [list [expr {$x - 0.975}] [expr {$y - 1.26}]  [expr {$x + $span + 0.975}] [expr {$y - 1.02}]]}
+        e {return [list [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + $span + 0.925}] [expr {$y + 0.77}]]}
+    }
+}
+
+# ==============================================================================
+# Channel router
+# ==============================================================================
+
+# Every pin of the bias row and of the caps is taken straight up to a track
+# of its net: pins below on Metal3, caps and RF feeds on Metal5. Tracks run
+# on Metal4, one a net.
+set stubs {}
+
+proc stub {net x y layer} {
+    lappend ::stubs [list $net [g $x] [g $y] $layer]
+}
+
+# ==============================================================================
+# Cascode
+# ==============================================================================
+
+# Q1a, Qref and Q1b in one row, Q2a and Q2b straight above the Q1 halves,
+# Cb2 and the two rsils between the Q2 bases, over Qref
+set width8   [expr {7 * $npn_width}]
+set margin   1.0
+set gap      10.6
+set x_q1a    [expr {$margin + $npn_left}]
+set x_center [expr {$x_q1a + $width8 + 0.925 + 2.425 + $gap}]
+set x_q1b    [expr {$x_center + $gap + $npn_left}]
+set y_q1     8.5
+set y_q2     [expr {$y_q1 + $npn_top + $npn_bottom + 0.6}]
+
+npn Q1a  $x_q1a    $y_q1
+npn Qref $x_center $y_q1
+npn Q1b  $x_q1b    $y_q1
+npn Q2a  $x_q1a    $y_q2
+npn Q2b  $x_q1b    $y_q2
+
+# c1: each Q1 collector to the Q2 emitter above it in one Metal2 plate,
+# the halves joined across the gap
+foreach {lower upper} {Q1a Q2a Q1b Q2b} {
+    lassign [npn_strip $lower c] x1 y1 x2 y2
+    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.075}] [expr {$x2 - 0.05}] [expr {$y2 - 0.075}]
+    lassign [npn_strip $upper e] u1 v1 u2 v2
+    rect m2 $x1 [expr {$y1 + 0.075}] $x2 $v2
+}
+lassign [npn_strip Q1a c] - y_c1
+set y_join [expr {$y_c1 + 1.0}]
+rect m2 [expr {$x_q1a + $width8}] $y_join [expr {$x_q1b}] [expr {$y_join + 0.6}]
+label_at c1 m2 [expr {$x_q1a + $width8 / 2.0}] [expr {$y_q1 + 4.5}]
+
+# e1: emitter bars up to Metal3 and straight down to the bottom edge
+foreach name {Q1a Q1b} {
+    lassign [npn_strip $name e] x1 y1 x2 y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect m3 $x1 0 $x2 $y2
+}
+lassign [npn_strip Q1a e] e1_left
+lassign [npn_strip Q1b e] - - e1_right
+rect m3 $e1_left 0 $e1_right 1.0
+label_at e1 m3 [expr {$x_q1a + $width8 / 2.0}] 0.5
+
+# b1: base strips down on Metal1 to a Metal2 bus that leaves at the left edge
+set y_b1 [list [expr {$y_q1 - 5.6}] [expr {$y_q1 - 3.7}]]
+foreach name {Q1a Q1b} {
+    lassign [npn_strip $name b] x1 y1 x2 y2
+    rect m1 $x1 [lindex $y_b1 0] $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {[lindex $y_b1 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $y_b1 1] - 0.1}]
+}
+lassign [npn_strip Q1b b] - - b1_right
+rect m2 0 [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
+label_at b1 m2 0.2 [expr {([lindex $y_b1 0] + [lindex $y_b1 1]) / 2.0}]
+
+# c2: collector strips up to a Metal3 bar over both Q2 halves, labelled at
+# its top edge over the centre
+foreach name {Q2a Q2b} {
+    lassign [npn_strip $name c] x1 y1 x2 y2
+    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.075}] [expr {$x2 - 0.05}] [expr {$y2 - 0.075}]
+    rect m2 $x1 [expr {$y1 + 0.075}] $x2 [expr {$y2 + 3.0}]
+    rect via2 [expr {$x1 + 0.05}] [expr {$y2 + 0.3}] [expr {$x2 - 0.05}] [expr {$y2 + 2.95}]
+}
+lassign [npn_strip Q2a c] c2_left - - y_c2
+lassign [npn_strip Q2b c] - - c2_right
+set y_c2_top [expr {$y_c2 + 3.0}]
+rect m3 $c2_left [expr {$y_c2 + 0.25}] $c2_right $y_c2_top
+label_at c2 m3 $x_center [expr {$y_c2_top - 0.2}]
+
+
+# Q2 bases on Metal1 to the rsils, whose top contacts climb to TopMetal1 just
+# outside Cb2's bottom plate and step onto its top plate
+lassign [device Cb2] - - - cb2_w cb2_l
+set cb2_half [expr {$cb2_w / 2.0 + 0.6}]
+set x_rsil   [expr {$cb2_half + 0.65}]
+foreach {name rsil side} {Q2a Rb2a -1 Q2b Rb2b 1} {
+    lassign [device $rsil] - - - w l
+    generate $rsil rsil [list w $w l $l bar 0 guard 0]
+    lassign [child_pin $rsil R2] px py
+    lassign $::own($rsil) ox oy
+    lassign [npn_strip $name b] x1 y1 x2 y2
+    set x_base [expr {$x_center + $side * $x_rsil}]
+    set y_base [expr {($y1 + $y2) / 2.0}]
+    place $rsil [expr {$x_base - ($px - $ox)}] [expr {$y_base - ($py - $oy)}]
+    if {$side < 0} {
+        rect m1 [expr {$x2 - 0.3}] [expr {$y_base - 0.16}] $x_base [expr {$y_base + 0.16}]
+    } else {
+        rect m1 $x_base [expr {$y_base - 0.16}] [expr {$x1 + 0.3}] [expr {$y_base + 0.16}]
+    }
+    lassign [pin $rsil R1] tx ty
+    stack $tx $ty 2 6
+    set rsil_top($rsil) [list $tx $ty]
+}
+
+# Cb2 centred between the rsils, its top plate reaching their TopMetal1 pads
+set y_tab [lindex $rsil_top(Rb2a) 1]
+generate Cb2 cap_cmim [list w $cb2_w l $cb2_l]
+set y_cb2 [expr {$y_tab + 0.7 - ($cb2_l / 2.0 - 0.2)}]
+place Cb2 [expr {$x_center - $cb2_half}] [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
+foreach rsil {Rb2a Rb2b} {
+    lassign $rsil_top($rsil) tx ty
+    set inner [expr {$tx < $x_center ? $x_center - ($cb2_w / 2.0 - 0.5) : $x_center + ($cb2_w / 2.0 - 0.5)}]
+    set outer [expr {$tx < $x_center ? $tx - 0.82 : $tx + 0.82}]
+    rect m6 $outer [expr {$ty - 0.82}] $inner [expr {$ty + 0.82}]
+}
+
+# gb2: the bottom plate runs on Metal5 straight down to the bottom edge
+set y_plate [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
+rect m5 [expr {$x_center - $cb2_half}] 0 [expr {$x_center + $cb2_half}] [expr {$y_plate + 0.5}]
+label_at gb2 m5 $x_center 0.5
+
+# Qref: collector (cref) and base (bref) down on Metal1 beside it, emitter
+# to VSS on Metal4
+set y_cref [expr {$y_q1 - 6.4}]
+set y_bref [expr {$y_q1 - 7.2}]
+lassign [npn_strip Qref c] x1 y1 x2 y2
+rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_center + 2.4}] $y2
+rect m1 [expr {$x_center + 2.0}] [expr {$y_cref - 0.15}] [expr {$x_center + 2.4}] $y2
+label_at cref m1 [expr {$x_center + 2.2}] [expr {$y_q1 - 2.0}]
+lassign [npn_strip Qref b] x1 y1 x2 y2
+rect m1 [expr {$x_center - 2.4}] $y1 [expr {$x1 + 0.2}] $y2
+rect m1 [expr {$x_center - 2.4}] [expr {$y_bref - 0.2}] [expr {$x_center - 2.0}] $y2
+patch via1 [expr {$x_center - 2.2}] $y_bref 0.38 0.38
+stack $x_center $y_q1 2 4
+
+# ==============================================================================
+# Feeds from the cascode to the tracks
+# ==============================================================================
+
+# Each leaves the cascode on its own layer and height, and climbs to a
+# Metal5 column of its own right of Q1b.
+lassign [npn_strip Q1b c] - - c1_right
+set x_column [expr {$x_q1b + 7 * $npn_width + $npn_left + 1.5}]
+set y_feed_c1 [expr {$y_join + 0.3}]
+set feeds [list \
+    [list bref 2 $y_bref [expr {$x_center - 2.4}]] \
+    [list cref 1 $y_cref [expr {$x_center + 2.0}]] \
+    [list vss  4 $y_q1   $x_center] \
+    [list c1   2 $y_feed_c1 [expr {$c1_right - 0.5}]] \
+    [list vb2  4 $y_tab  [lindex $rsil_top(Rb2b) 0]]]
+foreach feed $feeds {
+    lassign $feed net level y x_from
+    set x_column [expr {$x_column + 1.2}]
+    set layer [lindex $metals $level]
+    set half [expr {$level == 4 ? 0.19 : 0.15}]
+    rect $layer $x_from [expr {$y - $half}] [expr {$x_column + 0.19}] [expr {$y + $half}]
+    stack $x_column $y $level 5
+    stub $net $x_column $y m5
+}
+set x_row [expr {$x_column + 2.5}]
+set rf_right $x_column
+
+# ==============================================================================
+# Bias row
+# ==============================================================================
+
+set rf_names {Q1a Q1b Q2a Q2b Rb2a Rb2b Cb2 Qref}
+set x $x_row
+set y_row 0.0
+set row_top 0.0
+set pmos_gap 2.5
+set gap_between 1.5
+
+proc top_of {name} {
+    lassign $::offset($name) dx dy
+    return [expr {[lindex $::own($name) 3] + $dy}]
+}
+
+foreach row $devices {
+    lassign $row name model nets w l n
+    if {$name in $rf_names || $model eq "cap_cmim"} {continue}
+    switch $model {
+        npn13G2 {
+            set x [expr {$x + 1.0}]
+            set span [npn $name [expr {$x + $npn_left}] [expr {$y_row + $npn_bottom}]]
+            lassign $nets collector base emitter
+            lassign [npn_strip $name c] x1 y1 x2 y2
+            stack [expr {$x2 - 0.6}] [expr {($y1 + $y2) / 2.0}] 1 3
+            stub $collector [expr {$x2 - 0.6}] [expr {($y1 + $y2) / 2.0}] m3
+            lassign [npn_strip $name e] x1 y1 x2 y2
+            set x_e [expr {($x1 + $x2) / 2.0}]
+            patch via2 $x_e [expr {($y1 + $y2) / 2.0}] 0.38 0.38
+            stub $emitter $x_e [expr {($y1 + $y2) / 2.0}] m3
+            lassign [npn_strip $name b] x1 y1 x2 y2
+            rect m1 [expr {$x1 - 0.8}] $y1 [expr {$x1 + 0.2}] $y2
+            stack [expr {$x1 - 0.6}] [expr {($y1 + $y2) / 2.0}] 1 3
+            stub $base [expr {$x1 - 0.6}] [expr {($y1 + $y2) / 2.0}] m3
+            set row_top [expr {max($row_top, $y_row + $npn_bottom + $npn_top)}]
+            set x [expr {$x + $npn_left + $span + $npn_left + $gap_between}]
+        }
+        rppd {
+            set count [expr {int(ceil($l / 30.0 - 1e-9))}]
+            while {abs([g [expr {double($l) / $count}]] * $count - $l) > 1e-6} {incr count}
+            set piece [g [expr {double($l) / $count}]]
+            set pitch [expr {$w + 1.0}]
+            set places {}
+            for {set i 0} {$i < $count} {incr i} {
+                set part ${name}_$i
+                generate $part rppd [list w $w l $piece bar 0 guard 0]
+                place $part [expr {$x + $i * $pitch}] $y_row
+                lappend places [list [pin $part R1] [pin $part R2]]
+                set row_top [expr {max($row_top, [top_of $part])}]
+            }
+            # pieces in series: joined at the bottom after an even piece,
+            # at the top after an odd one
+            for {set i 0} {$i < $count - 1} {incr i} {
+                set end [expr {$i % 2 == 0 ? 1 : 0}]
+                lassign [lindex $places $i $end] xa ya
+                lassign [lindex $places [expr {$i + 1}] $end] xb yb
+                set yp [expr {$end == 1 ? $ya + 0.04 : $ya - 0.04}]
+                rect m2 [expr {$xa - 0.18}] [expr {$yp - 0.15}] [expr {$xb + 0.18}] [expr {$yp + 0.15}]
+            }
+            lassign $nets first second
+            lassign [lindex $places 0 0] xa ya
+            patch via2 $xa [expr {$ya - 0.04}] 0.29 0.29
+            stub $first $xa [expr {$ya - 0.04}] m3
+            if {$count % 2 == 0} {
+                lassign [lindex $places end 0] xb yb
+                patch via2 $xb [expr {$yb - 0.04}] 0.29 0.29
+                stub $second $xb [expr {$yb - 0.04}] m3
+            } else {
+                lassign [lindex $places end 1] xb yb
+                set yp [expr {$yb + 0.04}]
+                rect m2 [expr {$xb - 0.18}] [expr {$yp - 0.15}] [expr {$xb + 1.0}] [expr {$yp + 0.15}]
+                patch via2 [expr {$xb + 0.9}] $yp 0.29 0.29
+                stub $second [expr {$xb + 0.9}] $yp m3
+            }
+            set x [expr {$x + ($count - 1) * $pitch + $w + 1.0 + $gap_between}]
+        }
+        sg13_hv_nmos -
+        sg13_hv_pmos {
+            set finger [g [expr {double($w) / $n}]]
+            set params [list w $finger l $l nf $n guard 1]
+            if {$n > 1} {lappend params conn_gates 1}
+            set spacing [expr {$model eq "sg13_hv_pmos" ? $pmos_gap : $gap_between}]
+            set x [expr {$x + $spacing}]
+            generate $name $model $params
+            place $name $x [expr {$y_row + 0.8}]
+            lassign $nets drain gate source bulk
+            if {$n == 1} {
+                set first [pin $name D]
+                set second [pin $name S]
+            } else {
+                set first [pin $name D0]
+                set second [pin $name S1]
+            }
+            set gate_pin [pin $name [expr {[info exists ::labels($name,G)] ? "G" : "G0"}]]
+            lassign $first x0 yc
+            set pitch [expr {[lindex $second 0] - $x0}]
+            if {$n == 1} {
+                # one finger: the gate contact sits between the strips, so
+                # the drain and source step outwards on Metal3 first
+                foreach {xs net side} [list $x0 $drain -1 [lindex $second 0] $source 1] {
+                    set xo [expr {$xs + $side * 0.4}]
+                    patch via2 $xs $yc 0.29 0.29
+                    rect m3 $xs [expr {$yc - 0.145}] [expr {$xo + $side * 0.1}] [expr {$yc + 0.145}]
+                    stub $net $xo $yc m3
+                }
+                lassign [pin $name G] xg yg
+            } else {
+                for {set k 0} {$k <= $n} {incr k} {
+                    set xs [expr {$x0 + $k * $pitch}]
+                    patch via2 $xs $yc 0.29 0.29
+                    stub [expr {$k % 2 == 0 ? $drain : $source}] $xs $yc m3
+                }
+                # the gate bar is taken out beyond the last strip
+                lassign [pin $name G] - yg
+                set x_last [expr {$x0 + $n * $pitch}]
+                set xg [expr {$x_last + 0.55}]
+                rect m2 [expr {$x_last - 0.4}] [expr {$yg - 0.145}] [expr {$xg + 0.145}] [expr {$yg + 0.145}]
+            }
+            patch via2 $xg $yg 0.29 0.29
+            stub $gate $xg $yg m3
+            # bulk: from the guard ring's bottom side out to the left
+            lassign [pin $name B] xb yb
+            set x_left [expr {$x - 0.45}]
+            set y_low [expr {$yb - 0.6}]
+            rect m1 [expr {$xb - 0.15}] $y_low [expr {$xb + 0.15}] $yb
+            rect m1 [expr {$x_left - 0.19}] [expr {$y_low - 0.15}] [expr {$xb + 0.15}] [expr {$y_low + 0.15}]
+            stack $x_left $y_low 1 3
+            stub $bulk $x_left $y_low m3
+            set ring [expr {2 * $yc - $yb}]
+            set row_top [expr {max($row_top, [top_of $name], $ring + 0.6)}]
+            set x [expr {$x + [lindex $::size($name) 0] + $spacing}]
+        }
+        default {fail "no drawing for $model ($name)"}
+    }
+}
+set row_right $x
+
+# ==============================================================================
+# Capacitors over the bias row
+# ==============================================================================
+
+# Parts wider than the generator's 30 um are drawn as equal squares in
+# parallel; LVS adds their areas.
+set x [expr {$x_row + 1.0}]
+set caps_top 0.0
+foreach row $devices {
+    lassign $row name model nets w l n
+    if {$model ne "cap_cmim" || $name in $rf_names} {continue}
+    lassign $nets top bottom
+    set count [expr {int(ceil($w * $l / 900.0 - 1e-9))}]
+    set side [expr {$count == 1 ? $w : [format %.2f [expr {sqrt($w * $l / $count)}]]}]
+    set side_l [expr {$count == 1 ? $l : $side}]
+    for {set i 0} {$i < $count} {incr i} {
+        set part ${name}_$i
+        generate $part cap_cmim [list w $side l $side_l]
+        place $part $x $y_row
+        set plate_top [expr {$y_row + $side_l + 1.2}]
+        set xc [expr {$x + $side / 2.0 + 0.6}]
+        set y_via [expr {$plate_top + 0.62}]
+        rect m6 [expr {$xc - 0.82}] [expr {$plate_top - 1.8}] [expr {$xc + 0.82}] [expr {$y_via + 0.63}]
+        patch via5 $xc $y_via 0.62 0.62
+        stub $top $xc $y_via m5
+        rect m5 [expr {$x + 0.3}] [expr {$plate_top - 0.5}] [expr {$x + 0.9}] [expr {$plate_top + 0.2}]
+        stub $bottom [expr {$x + 0.6}] [expr {$plate_top - 0.1}] m5
+        set caps_top [expr {max($caps_top, $y_via + 0.95)}]
+        set x [expr {$x + $side + 1.2 + 1.5}]
+    }
+}
+set row_right [expr {max($row_right, $x)}]
+
+# ==============================================================================
+# Tracks
+# ==============================================================================
+
+set y_channel [expr {max($row_top, $caps_top) + 1.0}]
+set pitch_track 0.8
+set x_end [expr {$row_right + 2.0}]
+set nets_in_order {}
+foreach item $stubs {
+    set net [lindex $item 0]
+    if {$net ni $nets_in_order} {lappend nets_in_order $net}
+}
+set index 0
+foreach net $nets_in_order {
+    set track($net) [expr {$y_channel + 0.5 + $index * $pitch_track}]
+    set x_min($net) 1e9
+    set x_max($net) -1e9
+    incr index
+}
+foreach item $stubs {
+    lassign $item net x y layer
+    set ty $track($net)
+    if {$layer eq "m3"} {
+        rect m3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.19}]
+        patch via3 $x $ty 0.29 0.38
+    } else {
+        rect m5 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$ty + 0.19}]
+        patch via4 $x $ty 0.29 0.38
+    }
+    set x_min($net) [expr {min($x_min($net), $x)}]
+    set x_max($net) [expr {max($x_max($net), $x)}]
+}
+foreach net $nets_in_order {
+    if {$net in $ports} {set x_max($net) $x_end}
+    rect m4 [expr {$x_min($net) - 0.3}] [expr {$track($net) - 0.19}] $x_max($net) [expr {$track($net) + 0.19}]
+}
+foreach net $ports {
+    if {[info exists track($net)]} {
+        label_at $net m4 [expr {$x_end - 0.2}] $track($net)
+    }
+}
+
+# ==============================================================================
+# Ports and output
+# ==============================================================================
+
+paint_contacts
+
+set index 1
+foreach net $ports {
+    if {[catch {findlabel $net}]} {fail "port $net has no label"}
+    port make $index
+    incr index
+}
+
+select top cell
+puts "lna_core.tcl: cell [box values] (um)"
+gds write $output
+quit -noprompt

@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------------------
+# png.py   picture of the drawn core for the documents
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, output = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+box = view.active_cellview().cell.dbbox()
+height = max(200, int(width * box.height() / box.width()))
+view.save_image(output, width, height)
