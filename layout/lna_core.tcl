@@ -168,7 +168,7 @@ proc stack {x y from to} {
             patch via5 $x $y 0.62 0.62
             patch m6 $x $y 1.64 1.64
         } else {
-            patch [lindex $::cuts $level] $x $y 0.38 0.38
+            patch [lindex $::cuts $level] $x $y 0.4 0.4
         }
     }
 }
@@ -367,7 +367,7 @@ foreach {name rsil side} {Q2a Rb2a -1 Q2b Rb2b 1} {
 # Cb2 centred between the rsils, its top plate reaching their TopMetal1 pads
 set y_tab [lindex $rsil_top(Rb2a) 1]
 generate Cb2 cap_cmim [list w $cb2_w l $cb2_l]
-set y_cb2 [expr {$y_tab + 0.7 - ($cb2_l / 2.0 - 0.2)}]
+set y_cb2 [expr {$y_tab + 0.82 - ($cb2_l / 2.0 - 0.2)}]
 place Cb2 [expr {$x_center - $cb2_half}] [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
 foreach rsil {Rb2a Rb2b} {
     lassign $rsil_top($rsil) tx ty
@@ -484,76 +484,64 @@ foreach row $devices {
             }
             lassign $nets first second
             lassign [lindex $places 0 0] xa ya
-            patch via2 $xa [expr {$ya - 0.04}] 0.29 0.29
+            patch via2 $xa [expr {$ya - 0.04}] 0.3 0.3
+            rect m2 [expr {$xa - 0.18}] [expr {$ya - 0.2}] [expr {$xa + 0.18}] [expr {$ya + 0.45}]
             stub $first $xa [expr {$ya - 0.04}] m3
             if {$count % 2 == 0} {
                 lassign [lindex $places end 0] xb yb
-                patch via2 $xb [expr {$yb - 0.04}] 0.29 0.29
+                patch via2 $xb [expr {$yb - 0.04}] 0.3 0.3
+                rect m2 [expr {$xb - 0.18}] [expr {$yb - 0.2}] [expr {$xb + 0.18}] [expr {$yb + 0.45}]
                 stub $second $xb [expr {$yb - 0.04}] m3
             } else {
                 lassign [lindex $places end 1] xb yb
                 set yp [expr {$yb + 0.04}]
                 rect m2 [expr {$xb - 0.18}] [expr {$yp - 0.15}] [expr {$xb + 1.0}] [expr {$yp + 0.15}]
-                patch via2 [expr {$xb + 0.9}] $yp 0.29 0.29
+                patch via2 [expr {$xb + 0.9}] $yp 0.3 0.3
                 stub $second [expr {$xb + 0.9}] $yp m3
             }
             set x [expr {$x + ($count - 1) * $pitch + $w + 1.0 + $gap_between}]
         }
         sg13_hv_nmos -
         sg13_hv_pmos {
+            # The generator's joined gates break Metal2 spacing, so each
+            # finger is a device of its own; LVS adds their widths.
             set finger [g [expr {double($w) / $n}]]
-            set params [list w $finger l $l nf $n guard 1]
-            if {$n > 1} {lappend params conn_gates 1}
             set spacing [expr {$model eq "sg13_hv_pmos" ? $pmos_gap : $gap_between}]
-            set x [expr {$x + $spacing}]
-            generate $name $model $params
-            place $name $x [expr {$y_row + 0.8}]
             lassign $nets drain gate source bulk
-            if {$n == 1} {
-                set first [pin $name D]
-                set second [pin $name S]
-            } else {
-                set first [pin $name D0]
-                set second [pin $name S1]
-            }
-            set gate_pin [pin $name [expr {[info exists ::labels($name,G)] ? "G" : "G0"}]]
-            lassign $first x0 yc
-            set pitch [expr {[lindex $second 0] - $x0}]
-            if {$n == 1} {
-                # one finger: the gate contact sits between the strips, so
-                # the drain and source step outwards on Metal3 first
-                foreach {xs net side} [list $x0 $drain -1 [lindex $second 0] $source 1] {
-                    set xo [expr {$xs + $side * 0.4}]
-                    patch via2 $xs $yc 0.29 0.29
-                    rect m3 $xs [expr {$yc - 0.145}] [expr {$xo + $side * 0.1}] [expr {$yc + 0.145}]
+            for {set i 0} {$i < $n} {incr i} {
+                set part [expr {$n == 1 ? $name : "${name}_$i"}]
+                set x [expr {$x + $spacing}]
+                generate $part $model [list w $finger l $l nf 1 guard 1]
+                place $part $x [expr {$y_row + 0.8}]
+                lassign [pin $part D] xd yc
+                lassign [pin $part S] xs
+                # the gate contact sits between the strips, so the drain and
+                # source step outwards on Metal3 first
+                foreach {xp net side} [list $xd $drain -1 $xs $source 1] {
+                    set xo [expr {$xp + $side * 0.4}]
+                    patch via2 $xp $yc 0.3 0.3
+                    rect m3 $xp [expr {$yc - 0.15}] [expr {$xo + $side * 0.1}] [expr {$yc + 0.15}]
                     stub $net $xo $yc m3
                 }
-                lassign [pin $name G] xg yg
-            } else {
-                for {set k 0} {$k <= $n} {incr k} {
-                    set xs [expr {$x0 + $k * $pitch}]
-                    patch via2 $xs $yc 0.29 0.29
-                    stub [expr {$k % 2 == 0 ? $drain : $source}] $xs $yc m3
-                }
-                # the gate bar is taken out beyond the last strip
-                lassign [pin $name G] - yg
-                set x_last [expr {$x0 + $n * $pitch}]
-                set xg [expr {$x_last + 0.55}]
-                rect m2 [expr {$x_last - 0.4}] [expr {$yg - 0.145}] [expr {$xg + 0.145}] [expr {$yg + 0.145}]
+                # gate pads are too small for Metal2's minimum area: both are
+                # lengthened outwards, and the via sits clear of the strips
+                lassign [pin $part G] xg yg
+                set yg_low [expr {2 * $yc - $yg}]
+                rect m2 [expr {$xg - 0.15}] [expr {$yg + 0.1}] [expr {$xg + 0.15}] [expr {$yg + 0.6}]
+                rect m2 [expr {$xg - 0.15}] [expr {$yg_low - 0.6}] [expr {$xg + 0.15}] [expr {$yg_low - 0.1}]
+                patch via2 $xg [expr {$yg + 0.45}] 0.3 0.3
+                stub $gate $xg [expr {$yg + 0.45}] m3
+                # bulk: from the guard ring's bottom side out to the left
+                lassign [pin $part B] xb yb
+                set x_left [expr {$x - 0.45}]
+                set y_low [expr {$yb - 0.6}]
+                rect m1 [expr {$xb - 0.15}] $y_low [expr {$xb + 0.15}] $yb
+                rect m1 [expr {$x_left - 0.2}] [expr {$y_low - 0.15}] [expr {$xb + 0.15}] [expr {$y_low + 0.15}]
+                stack $x_left $y_low 1 3
+                stub $bulk $x_left $y_low m3
+                set row_top [expr {max($row_top, [top_of $part], 2 * $yc - $yb + 0.6)}]
+                set x [expr {$x + [lindex $::size($part) 0] + $spacing}]
             }
-            patch via2 $xg $yg 0.29 0.29
-            stub $gate $xg $yg m3
-            # bulk: from the guard ring's bottom side out to the left
-            lassign [pin $name B] xb yb
-            set x_left [expr {$x - 0.45}]
-            set y_low [expr {$yb - 0.6}]
-            rect m1 [expr {$xb - 0.15}] $y_low [expr {$xb + 0.15}] $yb
-            rect m1 [expr {$x_left - 0.19}] [expr {$y_low - 0.15}] [expr {$xb + 0.15}] [expr {$y_low + 0.15}]
-            stack $x_left $y_low 1 3
-            stub $bulk $x_left $y_low m3
-            set ring [expr {2 * $yc - $yb}]
-            set row_top [expr {max($row_top, [top_of $name], $ring + 0.6)}]
-            set x [expr {$x + [lindex $::size($name) 0] + $spacing}]
         }
         default {fail "no drawing for $model ($name)"}
     }
@@ -617,10 +605,10 @@ foreach item $stubs {
     set ty $track($net)
     if {$layer eq "m3"} {
         rect m3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.19}]
-        patch via3 $x $ty 0.29 0.38
+        patch via3 $x $ty 0.3 0.38
     } else {
         rect m5 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$ty + 0.19}]
-        patch via4 $x $ty 0.29 0.38
+        patch via4 $x $ty 0.3 0.38
     }
     set x_min($net) [expr {min($x_min($net), $x)}]
     set x_max($net) [expr {max($x_max($net), $x)}]
