@@ -314,16 +314,20 @@ lassign [npn_strip Q1b e] - - e1_right
 rect m3 $e1_left 0 $e1_right 1.0
 label_at e1 m3 [expr {$x_q1a + $width8 / 2.0}] 0.5
 
-# b1: base strips down on Metal1 to a Metal2 bus that leaves at the left edge
+# b1: base strips down on Metal1 to a Metal2 bus under both halves, which
+# leaves at the bottom edge under Qref, midway between the halves
 set y_b1 [list [expr {$y_q1 - 5.6}] [expr {$y_q1 - 3.7}]]
 foreach name {Q1a Q1b} {
     lassign [npn_strip $name b] x1 y1 x2 y2
     rect m1 $x1 [lindex $y_b1 0] $x2 $y2
     rect via1 [expr {$x1 + 0.1}] [expr {[lindex $y_b1 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $y_b1 1] - 0.1}]
 }
+lassign [npn_strip Q1a b] b1_left
 lassign [npn_strip Q1b b] - - b1_right
-rect m2 0 [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
-label_at b1 m2 0.2 [expr {([lindex $y_b1 0] + [lindex $y_b1 1]) / 2.0}]
+set b1_exit 2.0
+rect m2 $b1_left [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
+rect m2 [expr {$x_center - $b1_exit}] 0 [expr {$x_center + $b1_exit}] [lindex $y_b1 1]
+label_at b1 m2 $x_center 0.2
 
 # c2: collector strips up to a Metal3 bar over both Q2 halves, labelled at
 # its top edge over the centre
@@ -379,20 +383,21 @@ foreach rsil {Rb2a Rb2b} {
 # gb2: the bottom plate runs on Metal5 straight down to the bottom edge
 set y_plate [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
 rect m5 [expr {$x_center - $cb2_half}] 0 [expr {$x_center + $cb2_half}] [expr {$y_plate + 0.5}]
-label_at gb2 m5 $x_center 0.5
+label_at gb2 m5 [expr {$x_center - $cb2_half + 1.0}] 0.5
 
-# Qref: collector (cref) and base (bref) down on Metal1 beside it, emitter
-# to VSS on Metal4
-set y_cref [expr {$y_q1 - 6.4}]
-set y_bref [expr {$y_q1 - 7.2}]
+# Qref: collector (cref) and base (bref) step out to its right on Metal1 and
+# leave on Metal4 over Q1b, as the emitter does to VSS
 lassign [npn_strip Qref c] x1 y1 x2 y2
-rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_center + 2.4}] $y2
-rect m1 [expr {$x_center + 2.0}] [expr {$y_cref - 0.15}] [expr {$x_center + 2.4}] $y2
-label_at cref m1 [expr {$x_center + 2.2}] [expr {$y_q1 - 2.0}]
+set x_ref [expr {$x2 + 0.7}]
+set y_cref [expr {($y1 + $y2) / 2.0}]
+rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
+patch via1 $x_ref $y_cref 0.4 0.4
+stack $x_ref $y_cref 2 4
+label_at cref m1 [expr {$x2 + 0.2}] $y_cref
 lassign [npn_strip Qref b] x1 y1 x2 y2
-rect m1 [expr {$x_center - 2.4}] $y1 [expr {$x1 + 0.2}] $y2
-rect m1 [expr {$x_center - 2.4}] [expr {$y_bref - 0.2}] [expr {$x_center - 2.0}] $y2
-patch via1 [expr {$x_center - 2.2}] $y_bref 0.38 0.38
+set y_bref [expr {($y1 + $y2) / 2.0}]
+rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
+stack $x_ref $y_bref 1 4
 stack $x_center $y_q1 2 4
 
 # ==============================================================================
@@ -405,8 +410,8 @@ lassign [npn_strip Q1b c] - - c1_right
 set x_column [expr {$x_q1b + 7 * $npn_width + $npn_left + 1.5}]
 set y_feed_c1 [expr {$y_join + 0.3}]
 set feeds [list \
-    [list bref 2 $y_bref [expr {$x_center - 2.4}]] \
-    [list cref 1 $y_cref [expr {$x_center + 2.0}]] \
+    [list bref 4 $y_bref $x_ref] \
+    [list cref 4 $y_cref $x_ref] \
     [list vss  4 $y_q1   $x_center] \
     [list c1   2 $y_feed_c1 [expr {$c1_right - 0.5}]] \
     [list vb2  4 $y_tab  [lindex $rsil_top(Rb2b) 0]]]
