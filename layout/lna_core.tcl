@@ -290,18 +290,28 @@ npn Q1b  $x_q1b    $y_q1
 npn Q2a  $x_q1a    $y_q2
 npn Q2b  $x_q1b    $y_q2
 
-# c1: each Q1 collector to the Q2 emitter above it in one Metal2 plate,
-# the halves joined across the gap
+# c1: each Q1 collector strip carries a Metal2 bar, tied by four fingers to
+# the Q2 emitter bar above it; fingers rather than a plate keep c1 small.
+# The halves are joined across the gap.
+set fingers 4
+set finger_width 1.2
 foreach {lower upper} {Q1a Q2a Q1b Q2b} {
     lassign [npn_strip $lower c] x1 y1 x2 y2
     rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.075}] [expr {$x2 - 0.05}] [expr {$y2 - 0.075}]
+    rect m2 $x1 [expr {$y1 + 0.075}] $x2 [expr {$y2 - 0.075}]
     lassign [npn_strip $upper e] u1 v1 u2 v2
-    rect m2 $x1 [expr {$y1 + 0.075}] $x2 $v2
+    set pitch [expr {($x2 - $x1) / $fingers}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set xf [expr {$x1 + ($k + 0.5) * $pitch}]
+        rect m2 [expr {$xf - $finger_width / 2.0}] [expr {$y1 + 0.075}] [expr {$xf + $finger_width / 2.0}] [expr {$v1 + 0.2}]
+        set finger_x($lower,$k) $xf
+    }
 }
 lassign [npn_strip Q1a c] - y_c1
 set y_join [expr {$y_c1 + 1.0}]
-rect m2 [expr {$x_q1a + $width8}] $y_join [expr {$x_q1b}] [expr {$y_join + 0.6}]
-label_at c1 m2 [expr {$x_q1a + $width8 / 2.0}] [expr {$y_q1 + 4.5}]
+set last [expr {$fingers - 1}]
+rect m2 $finger_x(Q1a,$last) $y_join $finger_x(Q1b,0) [expr {$y_join + 0.6}]
+label_at c1 m2 $finger_x(Q1a,0) [expr {$y_q1 + 4.5}]
 
 # e1: emitter bars up to Metal3 and straight down to the bottom edge
 foreach name {Q1a Q1b} {
@@ -406,7 +416,7 @@ stack $x_center $y_q1 2 4
 
 # Each leaves the cascode on its own layer and height, and climbs to a
 # Metal5 column of its own right of Q1b.
-lassign [npn_strip Q1b c] - - c1_right
+set c1_right [expr {$finger_x(Q1b,$last) + 0.5}]
 set x_column [expr {$x_q1b + 7 * $npn_width + $npn_left + 1.5}]
 set y_feed_c1 [expr {$y_join + 0.3}]
 set feeds [list \
@@ -435,8 +445,8 @@ set rf_names {Q1a Q1b Q2a Q2b Rb2a Rb2b Cb2 Qref}
 set x $x_row
 set y_row 0.0
 set row_top 0.0
-set pmos_gap 2.5
-set gap_between 1.5
+set pmos_gap 0.8
+set gap_between 0.8
 
 proc top_of {name} {
     lassign $::offset($name) dx dy
@@ -510,13 +520,13 @@ foreach row $devices {
         sg13_hv_pmos {
             # The generator's joined gates break Metal2 spacing, so each
             # finger is a device of its own; LVS adds their widths.
-            set finger [g [expr {double($w) / $n}]]
+            set width_each [g [expr {double($w) / $n}]]
             set spacing [expr {$model eq "sg13_hv_pmos" ? $pmos_gap : $gap_between}]
             lassign $nets drain gate source bulk
             for {set i 0} {$i < $n} {incr i} {
                 set part [expr {$n == 1 ? $name : "${name}_$i"}]
                 set x [expr {$x + $spacing}]
-                generate $part $model [list w $finger l $l nf 1 guard 1]
+                generate $part $model [list w $width_each l $l nf 1 guard 1]
                 place $part $x [expr {$y_row + 0.8}]
                 lassign [pin $part D] xd yc
                 lassign [pin $part S] xs
