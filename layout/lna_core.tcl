@@ -78,18 +78,20 @@ set ports {b1 e1 c2 gb2 bias vdd vss iref en}
 # RF straps as drawn
 # ==============================================================================
 
-# Neither inductance nor wire resistance is extracted, so the straps below are
-# modelled outside the core from these figures (um; TM1 is TopMetal1).
+# Magic extracts no inductance and no wire resistance here, so these straps
+# are modelled outside the core from the lengths below (um, with the sizes
+# above). The script prints the same figures from the drawing as it runs.
 #
-#   strap  from                         to                       metal  length  width
-#   b1     Q1 base strips               left edge                M1+M2  35.8    1.9
-#   e1     Q1 emitter bars              bottom edge              M3     8.0     14.8
-#   c2     Q2 collector strips          top edge at the centre   M3     26.0    2.7
-#   gb2    Cb2 bottom plate             bottom edge              M5     1.5     16.5
-#   Cb2    Q2 base strips to the rsils  (each side)              M1     3.8     0.32
-#          rsil to Cb2 top plate        (each side)              TM1    1.5     1.64
-#
-# The lengths are checked against the drawing by the strap report at the end.
+#   strap  metal  length  width  path
+#   b1     M1       2.44   3.6   base strip to the bus, three 1.2 um fingers a half
+#   b1     M1      20.42   1.9   bus, from each half's centre to the exit
+#   b1     M1       4.80   4.0   exit, bus to the bottom edge under Qref
+#   e1     M3       8.49  14.8   emitter bar centre to the bottom edge, each half
+#   c2     M2       3.22  14.8   collector strip up to the bar, each half
+#   c2     M3      20.42   2.75  bar, from each half's centre to the label at the top edge
+#   Cb2    M1       4.07   0.8   Q2 base strip end to its rsil, each side
+#   Cb2    TM1      1.45   1.64  rsil top contact (via stack) to Cb2's top plate, each side
+#   gb2    M5       2.09  16.5   Cb2's bottom plate to the bottom edge
 
 # ==============================================================================
 # Set-up
@@ -324,20 +326,24 @@ lassign [npn_strip Q1b e] - - e1_right
 rect m3 $e1_left 0 $e1_right 1.0
 label_at e1 m3 [expr {$x_q1a + $width8 / 2.0}] 0.5
 
-# b1: base strips down on Metal1 to a Metal2 bus under both halves, which
-# leaves at the bottom edge under Qref, midway between the halves
+# b1: three Metal1 fingers from each base strip down to a Metal1 bus under
+# both halves, which leaves at the bottom edge under Qref, midway between
+# the halves. Fingers and Metal1 keep the overlap with e1's plate small.
 set y_b1 [list [expr {$y_q1 - 5.6}] [expr {$y_q1 - 3.7}]]
 foreach name {Q1a Q1b} {
     lassign [npn_strip $name b] x1 y1 x2 y2
-    rect m1 $x1 [lindex $y_b1 0] $x2 $y2
-    rect via1 [expr {$x1 + 0.1}] [expr {[lindex $y_b1 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $y_b1 1] - 0.1}]
+    set pitch [expr {($x2 - $x1) / 3.0}]
+    for {set k 0} {$k < 3} {incr k} {
+        set xf [expr {$x1 + ($k + 0.5) * $pitch}]
+        rect m1 [expr {$xf - 0.6}] [lindex $y_b1 1] [expr {$xf + 0.6}] $y2
+    }
 }
 lassign [npn_strip Q1a b] b1_left
 lassign [npn_strip Q1b b] - - b1_right
 set b1_exit 2.0
-rect m2 $b1_left [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
-rect m2 [expr {$x_center - $b1_exit}] 0 [expr {$x_center + $b1_exit}] [lindex $y_b1 1]
-label_at b1 m2 $x_center 0.2
+rect m1 $b1_left [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
+rect m1 [expr {$x_center - $b1_exit}] 0 [expr {$x_center + $b1_exit}] [lindex $y_b1 1]
+label_at b1 m1 $x_center 0.2
 
 # c2: collector strips up to a Metal3 bar over both Q2 halves, labelled at
 # its top edge over the centre
@@ -369,9 +375,9 @@ foreach {name rsil side} {Q2a Rb2a -1 Q2b Rb2b 1} {
     set y_base [expr {($y1 + $y2) / 2.0}]
     place $rsil [expr {$x_base - ($px - $ox)}] [expr {$y_base - ($py - $oy)}]
     if {$side < 0} {
-        rect m1 [expr {$x2 - 0.3}] [expr {$y_base - 0.16}] $x_base [expr {$y_base + 0.16}]
+        rect m1 [expr {$x2 - 0.3}] [expr {$y_base - 0.4}] $x_base [expr {$y_base + 0.4}]
     } else {
-        rect m1 $x_base [expr {$y_base - 0.16}] [expr {$x1 + 0.3}] [expr {$y_base + 0.16}]
+        rect m1 $x_base [expr {$y_base - 0.4}] [expr {$x1 + 0.3}] [expr {$y_base + 0.4}]
     }
     lassign [pin $rsil R1] tx ty
     stack $tx $ty 2 6
@@ -409,6 +415,25 @@ set y_bref [expr {($y1 + $y2) / 2.0}]
 rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
 stack $x_ref $y_bref 1 4
 stack $x_center $y_q1 2 4
+
+# strap report, um: the table at the top is copied from it
+proc strap {name metal length width what} {
+    puts [format "lna_core.tcl: strap %-4s %-4s length %6.2f width %6.2f  %s" $name $metal $length $width $what]
+}
+lassign [npn_strip Q1a b] x1 y1 x2 y2
+set half_centre [expr {($x1 + $x2) / 2.0}]
+strap b1 M1 [expr {$y1 - [lindex $y_b1 1]}] 3.6 "base strip to bus, three fingers of 1.2 a half"
+strap b1 M1 [expr {$x_center - $half_centre}] [expr {[lindex $y_b1 1] - [lindex $y_b1 0]}] "bus, half centre to exit"
+strap b1 M1 [lindex $y_b1 1] [expr {2 * $b1_exit}] "exit to bottom edge"
+lassign [npn_strip Q1a e] x1 y1 x2 y2
+strap e1 M3 [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "emitter bar centre to bottom edge, each half"
+lassign [npn_strip Q2a c] x1 y1 x2 y2
+strap c2 M2 [expr {$y_c2_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "collector strip to bar, each half"
+strap c2 M3 [expr {$x_center - ($x1 + $x2) / 2.0}] [expr {$y_c2_top - $y_c2 - 0.25}] "bar, half centre to top-edge label"
+lassign [npn_strip Q2a b] x1 y1 x2 y2
+strap Cb2 M1 [expr {($x_center - $x_rsil) - $x2}] 0.8 "Q2 base strip end to rsil, each side"
+strap Cb2 TM1 [expr {$x_rsil - ($cb2_w / 2.0 - 0.2)}] 1.64 "rsil top contact to Cb2 top plate, each side"
+strap gb2 M5 $y_plate [expr {2 * $cb2_half}] "Cb2 bottom plate to bottom edge"
 
 # ==============================================================================
 # Feeds from the cascode to the tracks
