@@ -277,11 +277,17 @@ proc stub {net x y layer} {
 
 # Q1a, Qref and Q1b in one row, Q2a and Q2b straight above the Q1 halves,
 # Cb2 and the two rsils between the Q2 bases, over Qref
-set width8   [expr {7 * $npn_width}]
+# The gap between the halves holds Cb2's bottom plate and an rsil on each
+# side of it, 0.7 um clear of the Q2 guard rings.
+lassign [device Cb2] - - - cb2_w cb2_l
+lassign [device Rb2a] - - - rsil_w
+set cb2_half [expr {$cb2_w / 2.0 + 0.6}]
+set x_rsil   [expr {$cb2_half + 0.65}]
+set span_q   [expr {([lindex [device Q1a] 5] - 1) * $npn_width}]
 set margin   1.0
-set gap      10.6
+set gap      [expr {$x_rsil + $rsil_w / 2.0 + 0.7}]
 set x_q1a    [expr {$margin + $npn_left}]
-set x_center [expr {$x_q1a + $width8 + 0.925 + 2.425 + $gap}]
+set x_center [expr {$x_q1a + $span_q + $npn_left + $gap}]
 set x_q1b    [expr {$x_center + $gap + $npn_left}]
 set y_q1     8.5
 set y_q2     [expr {$y_q1 + $npn_top + $npn_bottom + 0.6}]
@@ -324,7 +330,7 @@ foreach name {Q1a Q1b} {
 lassign [npn_strip Q1a e] e1_left
 lassign [npn_strip Q1b e] - - e1_right
 rect m3 $e1_left 0 $e1_right 1.0
-label_at e1 m3 [expr {$x_q1a + $width8 / 2.0}] 0.5
+label_at e1 m3 [expr {$x_q1a + $span_q / 2.0}] 0.5
 
 # b1: three Metal1 fingers from each base strip down to a Metal1 bus under
 # both halves, which leaves at the bottom edge under Qref, midway between
@@ -364,9 +370,6 @@ label_at c2 m3 $x_center [expr {$y_c2_top - 0.2}]
 
 # Q2 bases on Metal1 to the rsils, whose top contacts climb to TopMetal1 just
 # outside Cb2's bottom plate and step onto its top plate
-lassign [device Cb2] - - - cb2_w cb2_l
-set cb2_half [expr {$cb2_w / 2.0 + 0.6}]
-set x_rsil   [expr {$cb2_half + 0.65}]
 foreach {name rsil side} {Q2a Rb2a -1 Q2b Rb2b 1} {
     lassign [device $rsil] - - - w l
     generate $rsil rsil [list w $w l $l bar 0 guard 0]
@@ -444,7 +447,7 @@ strap gb2 M5 $y_plate [expr {2 * $cb2_half}] "Cb2 bottom plate to bottom edge"
 # Each leaves the cascode on its own layer and height, and climbs to a
 # Metal5 column of its own right of Q1b.
 set c1_right [expr {$finger_x(Q1b,$last) + 0.5}]
-set x_column [expr {$x_q1b + 7 * $npn_width + $npn_left + 1.5}]
+set x_column [expr {$x_q1b + $span_q + $npn_left + 1.5}]
 set y_feed_c1 [expr {$y_join + 0.3}]
 set feeds [list \
     [list bref 4 $y_bref $x_ref] \
