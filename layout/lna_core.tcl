@@ -280,7 +280,7 @@ proc stub {net x y layer} {
 # The gap between the halves holds Cb2's bottom plate and an rsil on each
 # side of it, 0.7 um clear of the Q2 guard rings.
 lassign [device Cb2] - - - cb2_w cb2_l
-lassign [device Rb2a] - - - rsil_w
+lassign [device Rb2a] - - - rsil_w rsil_l
 set cb2_half [expr {$cb2_w / 2.0 + 0.6}]
 set x_rsil   [expr {$cb2_half + 0.65}]
 set span_q   [expr {([lindex [device Q1a] 5] - 1) * $npn_width}]
@@ -289,7 +289,8 @@ set gap      [expr {$x_rsil + $rsil_w / 2.0 + 0.7}]
 set x_q1a    [expr {$margin + $npn_left}]
 set x_center [expr {$x_q1a + $span_q + $npn_left + $gap}]
 set x_q1b    [expr {$x_center + $gap + $npn_left}]
-set y_q1     8.5
+# Q1 is raised when a longer Cb2 would reach below the bottom edge
+set y_q1     [expr {max(8.5, $cb2_l - $rsil_l - 6.9)}]
 set y_q2     [expr {$y_q1 + $npn_top + $npn_bottom + 0.6}]
 
 npn Q1a  $x_q1a    $y_q1
