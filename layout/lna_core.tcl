@@ -87,8 +87,9 @@ set ports {b1 e1 c2 gb2 bias vdd vss iref en}
 #   b1     M1      20.42   1.9   bus, from each half's centre to the exit
 #   b1     M1       4.80   4.0   exit, bus to the bottom edge under Qref
 #   e1     M3       8.49  14.8   emitter bar centre to the bottom edge, each half
-#   c2     M1/M2    3.22  14.8   collector strip up to the bar, each half
-#   c2     M3      20.42   2.75  bar, from each half's centre to the label at the top edge
+#   c2     M1/M2    3.22  14.8   collector strip up to the plate, each half
+#   c2     M1/M2    7.40   2.2   plate, from each half's centre to its inner end
+#   c2     M3      16.02   2.75  bar, from its overlap on each plate to the label
 #   Cb2    M1       4.07   0.8   Q2 base strip end to its rsil, each side
 #   Cb2    TM1      1.45   1.64  rsil top contact (via stack) to Cb2's top plate, each side
 #   gb2    M5       2.09  16.5   Cb2's bottom plate to the bottom edge
@@ -352,18 +353,27 @@ rect m1 $b1_left [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
 rect m1 [expr {$x_center - $b1_exit}] 0 [expr {$x_center + $b1_exit}] [lindex $y_b1 1]
 label_at b1 m1 $x_center 0.2
 
-# c2: collector strips up on Metal1 and then to a Metal3 bar over both Q2
-# halves, labelled at its top edge over the centre. Metal2 starts well above
-# the strip, away from the emitter bar (c1) beside it.
-foreach name {Q2a Q2b} {
+# c2: collector strips up on Metal1 to a Metal2 plate along each Q2 half,
+# and from the plates' inner ends a Metal3 bar across the gap, labelled at
+# its top edge over the centre. Metal2 starts well above the strip, away
+# from the emitter bar (c1), and Metal3 covers no more than the gap and the
+# overlap, for a small c2.
+set c2_overlap 3.0
+foreach {name inner} {Q2a right Q2b left} {
     lassign [npn_strip $name c] x1 y1 x2 y2
     rect m1 $x1 $y1 $x2 [expr {$y2 + 1.6}]
     rect via1 [expr {$x1 + 0.05}] [expr {$y2 + 0.85}] [expr {$x2 - 0.05}] [expr {$y2 + 1.55}]
     rect m2 $x1 [expr {$y2 + 0.8}] $x2 [expr {$y2 + 3.0}]
-    rect via2 [expr {$x1 + 0.05}] [expr {$y2 + 0.85}] [expr {$x2 - 0.05}] [expr {$y2 + 2.95}]
+    if {$inner eq "right"} {
+        rect via2 [expr {$x2 - $c2_overlap}] [expr {$y2 + 0.85}] [expr {$x2 - 0.05}] [expr {$y2 + 2.95}]
+    } else {
+        rect via2 [expr {$x1 + 0.05}] [expr {$y2 + 0.85}] [expr {$x1 + $c2_overlap}] [expr {$y2 + 2.95}]
+    }
 }
-lassign [npn_strip Q2a c] c2_left - - y_c2
-lassign [npn_strip Q2b c] - - c2_right
+lassign [npn_strip Q2a c] - - c2_left y_c2
+lassign [npn_strip Q2b c] c2_right
+set c2_left  [expr {$c2_left - $c2_overlap}]
+set c2_right [expr {$c2_right + $c2_overlap}]
 set y_c2_top [expr {$y_c2 + 3.0}]
 rect m3 $c2_left [expr {$y_c2 + 0.25}] $c2_right $y_c2_top
 label_at c2 m3 $x_center [expr {$y_c2_top - 0.2}]
@@ -434,8 +444,9 @@ strap b1 M1 [lindex $y_b1 1] [expr {2 * $b1_exit}] "exit to bottom edge"
 lassign [npn_strip Q1a e] x1 y1 x2 y2
 strap e1 M3 [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "emitter bar centre to bottom edge, each half"
 lassign [npn_strip Q2a c] x1 y1 x2 y2
-strap c2 M1/2 [expr {$y_c2_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "collector strip to bar, each half"
-strap c2 M3 [expr {$x_center - ($x1 + $x2) / 2.0}] [expr {$y_c2_top - $y_c2 - 0.25}] "bar, half centre to top-edge label"
+strap c2 M1/2 [expr {$y_c2_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "collector strip up to the plate, each half"
+strap c2 M1/2 [expr {$x2 - ($x1 + $x2) / 2.0}] 2.2 "plate, half centre to its inner end"
+strap c2 M3 [expr {$x_center - $x2 + $c2_overlap}] [expr {$y_c2_top - $y_c2 - 0.25}] "bar, overlap on the plate to the top-edge label"
 lassign [npn_strip Q2a b] x1 y1 x2 y2
 strap Cb2 M1 [expr {($x_center - $x_rsil) - $x2}] 0.8 "Q2 base strip end to rsil, each side"
 strap Cb2 TM1 [expr {$x_rsil - ($cb2_w / 2.0 - 0.2)}] 1.64 "rsil top contact to Cb2 top plate, each side"
