@@ -55,7 +55,7 @@ doc/lna_core_layout.png: $(GDS) layout/png.py
 # Main job: every bench at the typical corner
 # ==============================================================================
 
-typical:
+typical: gds
 	@set -e; for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt; \
 	done
@@ -84,7 +84,7 @@ pending:
 # ==============================================================================
 
 # stretch row: two-tone input IP3 at the typical corner, kept in runs/
-iip3: deps
+iip3: deps gds
 	@mkdir -p runs
 	@echo "# runs/iip3.txt, written by make iip3: two-tone schematic run at tt" > runs/iip3.txt
 	@$(SIGNOFF) sim $(CONFIG) iip3 --corner tt >> runs/iip3.txt; status=$$?; cat runs/iip3.txt; exit $$status
