@@ -477,7 +477,6 @@ foreach feed $feeds {
     stub $net $x_column $y m5
 }
 set x_row [expr {$x_column + 2.5}]
-set rf_right $x_column
 
 # ==============================================================================
 # Bias row
@@ -487,7 +486,6 @@ set rf_names {Q1a Q1b Q2a Q2b Rb2a Rb2b Cb2 Qref}
 set x $x_row
 set y_row 0.0
 set row_top 0.0
-set pmos_gap 0.8
 set gap_between 0.8
 
 proc top_of {name} {
@@ -563,11 +561,10 @@ foreach row $devices {
             # The generator's joined gates break Metal2 spacing, so each
             # finger is a device of its own; LVS adds their widths.
             set width_each [g [expr {double($w) / $n}]]
-            set spacing [expr {$model eq "sg13_hv_pmos" ? $pmos_gap : $gap_between}]
             lassign $nets drain gate source bulk
             for {set i 0} {$i < $n} {incr i} {
                 set part [expr {$n == 1 ? $name : "${name}_$i"}]
-                set x [expr {$x + $spacing}]
+                set x [expr {$x + $gap_between}]
                 generate $part $model [list w $width_each l $l nf 1 guard 1]
                 place $part $x [expr {$y_row + 0.8}]
                 lassign [pin $part D] xd yc
@@ -597,7 +594,7 @@ foreach row $devices {
                 stack $x_left $y_low 1 3
                 stub $bulk $x_left $y_low m3
                 set row_top [expr {max($row_top, [top_of $part], 2 * $yc - $yb + 0.6)}]
-                set x [expr {$x + [lindex $::size($part) 0] + $spacing}]
+                set x [expr {$x + [lindex $::size($part) 0] + $gap_between}]
             }
         }
         default {fail "no drawing for $model ($name)"}
@@ -671,8 +668,8 @@ foreach item $stubs {
     set x_max($net) [expr {max($x_max($net), $x)}]
 }
 foreach net $nets_in_order {
-    if {$net in $ports} {set x_max($net) $x_end}
-    rect m4 [expr {$x_min($net) - 0.3}] [expr {$track($net) - 0.19}] $x_max($net) [expr {$track($net) + 0.19}]
+    set right [expr {$net in $ports ? $x_end : $x_max($net) + 0.3}]
+    rect m4 [expr {$x_min($net) - 0.3}] [expr {$track($net) - 0.19}] $right [expr {$track($net) + 0.19}]
 }
 foreach net $ports {
     if {[info exists track($net)]} {
