@@ -41,6 +41,24 @@ if vce2 > vce1
   let vce_max = vce2
 end
 let mirror_ratio    = ic1 / iref_pin
+
+* every npn13G2 of the macro; the Q1 and Q2 instances share their nodes
+let vce_qh  = v(xdut.xcore.hc) - v(xdut.xcore.hel)
+let vce_qd1 = v(xdut.xcore.dd1) - v(xdut.xcore.dd2)
+let vce_qd2 = v(xdut.xcore.dd2)
+let vce_hbt = vce_max
+if vce_ref > vce_hbt
+  let vce_hbt = vce_ref
+end
+if vce_qh > vce_hbt
+  let vce_hbt = vce_qh
+end
+if vce_qd1 > vce_hbt
+  let vce_hbt = vce_qd1
+end
+if vce_qd2 > vce_hbt
+  let vce_hbt = vce_qd2
+end
 let iref_headroom_v = v(vdd) - v(iref)
 
 * a disabled or collapsed bias would still give numbers, so refuse them
@@ -76,6 +94,8 @@ let ft_ghz = 20 * h21
 
 echo "vce_max = $&op1.vce_max"
 echo "vce_ref = $&op1.vce_ref"
+echo "vce_qh = $&op1.vce_qh"
+echo "vce_hbt = $&op1.vce_hbt"
 echo "mirror_ratio = $&op1.mirror_ratio"
 echo "iref_headroom_v = $&op1.iref_headroom_v"
 echo "ft_ghz = $&ft_ghz"

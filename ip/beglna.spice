@@ -52,14 +52,16 @@ Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 Xac2   c2    tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
 
-* resonates the output node (about 960 ohm and 42 fF into c2) at 30 GHz
-XLo    no    nvdd  vss coil ind=246p cp=10f
+* resonates the output node at 30 GHz, including the substrate capacitance
+* of Q2's eight instances
+XLo    no    nvdd  vss coil ind=226p cp=10f
 
-* 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
-XRo    no    nvdd  vss rppd w=2u l=3.3u
+* 400 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
+* and over the mismatch seeds
+XRo    no    nvdd  vss rppd w=2u l=2.8u
 
-* 94 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=7.91u l=7.91u
+* 106 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=8.4u l=8.4u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 

@@ -8,13 +8,28 @@
 * Cascode
 * ==============================================================================
 
-* common emitter, 16 emitters at 300 uA each
-XQ1a  c1  b1  e1  vss  npn13G2 Nx=8
-XQ1b  c1  b1  e1  vss  npn13G2 Nx=8
+* common emitter, 16 emitters at 300 uA each. The kit draws each instance's
+* area with a 10% sigma whatever its Nx, and Q1's junction capacitance sets
+* S11, so eight instances of two emitters average the draw down to 3.5%.
+XQ1a  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1b  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1c  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1d  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1e  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1f  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1g  c1  b1  e1  vss  npn13G2 Nx=2
+XQ1h  c1  b1  e1  vss  npn13G2 Nx=2
 
-* common base, same density as Q1
-XQ2a  c2  b2a c1  vss  npn13G2 Nx=8
-XQ2b  c2  b2b c1  vss  npn13G2 Nx=8
+* common base, same density and instance split as Q1, because Q2's
+* capacitance sets S22; each base resistor feeds four instances
+XQ2a  c2  b2a c1  vss  npn13G2 Nx=2
+XQ2b  c2  b2a c1  vss  npn13G2 Nx=2
+XQ2c  c2  b2a c1  vss  npn13G2 Nx=2
+XQ2d  c2  b2a c1  vss  npn13G2 Nx=2
+XQ2e  c2  b2b c1  vss  npn13G2 Nx=2
+XQ2f  c2  b2b c1  vss  npn13G2 Nx=2
+XQ2g  c2  b2b c1  vss  npn13G2 Nx=2
+XQ2h  c2  b2b c1  vss  npn13G2 Nx=2
 
 * 10 ohm in each base damps the negative output resistance that Cb2's 15 pH
 * return gives from 70 to 160 GHz; more makes Q1 see an inductive load
@@ -70,24 +85,40 @@ XMNc2 vdiv voff vss  vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.
 * to the drop, and the reference pin keeps 0.29 V to VDD at slow_cold, 2.0 V.
 XMPr  hb   bgate iref iref sg13_hv_pmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
-* 2 kohm drops Vce(Qref) from 2 Vbe to just under Vce1 (0.92 V at tt)
-XRc   hb   cref vss rppd w=1u l=7.6u
+* 2.9 kohm drops Vce(Qref) from 2 Vbe to 0.72 V at tt, below Vce1, so that
+* Qref ends cooler than a two-emitter Q1 instance and its slower thermal
+* tail stays inside the 1% wake band (2.05 kohm left it 1.7% high at
+* slow_cold)
+XRc   hb   cref vss rppd w=1u l=10.8u
 
 * one emitter against sixteen in Q1. Its thermal time constant is about 10 ns
 * against 5 ns for Q1, so Ic overshoots while Qref warms. Qref runs cooler
 * than Q1 to keep that tail near 1%; at 1.25 Vce1 it reached 2% at slow_cold.
 XQref cref bref vss  vss npn13G2 Nx=1
 
-* eight emitters at about 25 uA lower Vbe(Qh) by 45 mV against Nx=2, for
-* the reference pin's headroom
-XQh   vdd  hb   hel  vss npn13G2 Nx=8
+* eight emitters at about 150 uA, for the reference pin's headroom
+XQh   hc   hb   hel  vss npn13G2 Nx=8
 
-* 41 kohm, 20 uA pull-down keeps the helper on through transients
-XRh   hel  vss  vss  rppd w=0.5u l=79u
+* Qh's collector sits half of hel below VDD, because Rhc is half of Rh. That
+* holds Vce(Qh) near 1.03 V at 2.4 V, under the 1.3 V limit, and keeps its
+* base-collector junction within 0.3 V of forward bias at 2.0 V and -40 C.
+* MPh is switched with MPr, so no path is left when disabled.
+XMPh  htop bgate vdd  vdd sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRhc  htop hc   vss  rppd w=0.5u l=5.5u
 
-* 1 pF holds hb to 0.3 V/ns, so the helper charges the 4 pF bias node with
-* about 1 mA. A faster hb drew a spike of about 3 mA from the supply, whose
-* ringing in Lo read as Q2 current while c1 still sat 0.16 V high.
+* hc is clamped until the helper's base is released, and then rises through
+* Rhc into 0.6 pF (1.8 ns). On the enable edge Qh saturates and charges the
+* bias node with about 0.35 mA at a Vce near zero. With the collector on
+* VDD it had charged it at 2.1 V.
+XChc  hc   vss  cap_cmim w=20u l=20u
+
+* 6 kohm, 140 uA pull-down keeps the helper on through transients and sets
+* the drop across Rhc
+XRh   hel  vss  vss  rppd w=0.5u l=11.3u
+
+* 1 pF holds hb to 0.3 V/ns. A faster hb drew a spike of about 3 mA from the
+* supply, whose ringing in Lo read as Q2 current while c1 still sat 0.16 V
+* high.
 XChb  hb   vss  cap_cmim w=25.8u l=25.8u
 
 * base feeds 1:16, so the base-current drops match over beta
@@ -97,10 +128,13 @@ XRb1   hel bias vss rppd w=4u   l=3.8u
 * clamps: the 4 pF bias node falls within 1 ns. The helper's base is held by
 * MNc3 before MPr opens and by MNc4, on MPr's own gate, until MPr is on, so
 * the charge of the reference pin and MPr's channel charge go to VSS and do
-* not kick the helper.
+* not kick the helper. MNc5 and MNc6 hold Qh's collector the same way, so it
+* falls with the bias node on the falling edge and rises only after hb.
 XMNc1 bias boff   vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMNc3 hb   boff   vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNc4 hb   bgate  vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNc5 hc   boff   vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNc6 hc   bgate  vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ==============================================================================
 * Enable
@@ -167,4 +201,6 @@ XW11 von   vss cparasitic c=2f
 XW12 boff  vss cparasitic c=5f
 XW13 bgate vss cparasitic c=6f
 XW14 voff  vss cparasitic c=5f
+XW15 hc    vss cparasitic c=3f
+XW16 htop  vss cparasitic c=2f
 .ends lna_core

@@ -18,6 +18,7 @@ parser.add_argument("--enable", required=True)
 parser.add_argument("--vdd", type=number, required=True)
 parser.add_argument("--vce", action="append", default=[])
 parser.add_argument("--gate", action="append", default=[])
+parser.add_argument("--pair", nargs=2, action="append", default=[], metavar=("VCE", "GATE"))
 
 
 def crossings(time, values, level):
@@ -48,7 +49,8 @@ def settled(time, current, final, rise, fall):
 def measure(args):
     if bool(args.vce) != bool(args.gate):
         raise Fault("--vce and --gate must be given together")
-    time, columns = read_table(args.file, [args.current, args.enable, *args.vce, *args.gate])
+    paired = [name for pair in args.pair for name in pair]
+    time, columns = read_table(args.file, [args.current, args.enable, *args.vce, *args.gate, *paired])
 
     # EN edges
     edges = crossings(time, columns[args.enable], args.vdd / 2)
@@ -70,15 +72,24 @@ def measure(args):
         raise Fault("current leaves final +-1% inside the final 10 ns window")
     figures = {"wake_ns": 1e9 * (end - rise)}
 
-    # VCE while any gate device conducts
+    def conducting(name):
+        level = mean(time, columns[name], start, fall)
+        if level == 0:
+            raise Fault(f"final {name} is zero")
+        return abs(columns[name]) > BAND * abs(level)
+
+    # VCE of the cascode while any of its gates conducts, and of each paired
+    # device while its own gate conducts
+    peaks = []
     if args.vce:
-        conducting = np.zeros(time.size, dtype=bool)
+        either = np.zeros(time.size, dtype=bool)
         for name in args.gate:
-            level = mean(time, columns[name], start, fall)
-            if level == 0:
-                raise Fault(f"final {name} is zero")
-            conducting |= abs(columns[name]) > BAND * abs(level)
-        figures["vce_peak"] = float(max(columns[name][conducting].max() for name in args.vce))
+            either |= conducting(name)
+        peaks += [columns[name][either].max() for name in args.vce]
+    for vce, gate in args.pair:
+        peaks.append(columns[vce][conducting(gate)].max())
+    if peaks:
+        figures["vce_peak"] = float(max(peaks))
     return figures
 
 

@@ -184,6 +184,31 @@ def test_vce_without_gate(tmp_path):
             "--vce", "v(a)")
 
 
+@pytest.mark.parametrize("first, second", [(1.3, 1.2), (1.2, 1.3)])
+def test_vce_pairs(tmp_path, first, second):
+    time, columns = vce_case(first, second)
+    path = write_table(tmp_path / "vce.dat", time, columns)
+    args = ["--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD,
+            "--pair", "v(a)", "i(q1)", "--pair", "v(b)", "i(q1)"]
+    assert figures("wake", path, *args)["vce_peak"] == pytest.approx(max(first, second), abs=1e-6)
+
+
+@pytest.mark.parametrize("gate, expected", [("i(q1)", 1.3), ("i(q2)", 1.9)])
+def test_vce_pair_own_gate(tmp_path, gate, expected):
+    time, columns = vce_case(1.2, 1.3)
+    path = write_table(tmp_path / "vce.dat", time, columns)
+    args = ["--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD,
+            "--vce", "v(a)", "--gate", "i(q1)", "--gate", "i(q2)", "--pair", "v(b)", gate]
+    assert figures("wake", path, *args)["vce_peak"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_vce_pair_missing(tmp_path):
+    time, columns = vce_case(1.3, 1.2)
+    path = write_table(tmp_path / "vce.dat", time, columns)
+    refused("wake", path, "--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD,
+            "--pair", "v(c)", "i(q1)")
+
+
 # ==============================================================================
 # Ring
 # ==============================================================================
