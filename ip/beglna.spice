@@ -60,8 +60,8 @@ XLo    no    nvdd  vss coil ind=226p cp=10f
 * and over the mismatch seeds
 XRo    no    nvdd  vss rppd w=2u l=2.8u
 
-* 106 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=8.4u l=8.4u
+* 111 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=8.6u l=8.6u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 

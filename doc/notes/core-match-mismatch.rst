@@ -65,10 +65,12 @@ from 7.1% to 3.5%. The two Q2 base resistors feed four instances each. Each
 instance carries about 20 fF of substrate capacitance behind 500 ohm, so
 eight of them add about 140 fF at c2 against two of eight emitters. That
 detuned the output (nominal S22 -7.65 dB at slow_hot), so the output match
-was re-centred: Lo from 246 pH to 226 pH, Cout from 94 fF to 106 fF (7.91 um
-to 8.4 um square) and Ro from 460 ohm to 400 ohm (l from 3.3 um to 2.8 um).
-With Ro left at 460 ohm the best centring (Lo 228 pH, Cout 8.3 um) read a
-worst S22 of -8.24 dB at fast_cold. The lower Ro costs 0.2 dB of S21.
+was re-centred: Lo from 246 pH to 226 pH, Cout from 94 fF to 111 fF (7.91 um
+to 8.6 um square) and Ro from 460 ohm to 400 ohm (l from 3.3 um to 2.8 um).
+With Ro left at 460 ohm the best centring found (Lo 228 pH, Cout 8.3 um)
+read a worst S22 of -8.24 dB at fast_cold. The lower Ro costs 0.2 dB of S21.
+Cout at 8.4 um gave a worst S22 of -8.49 dB at fast_cold and -8.88 dB at
+slow_cold, and 8.6 um evens the two.
 
 3 Result
 ========
@@ -85,31 +87,32 @@ The schematic sparam runs with 20 seeds read as follows.
      - S22 sigma (dB)
      - S21 nominal (dB)
    * - tt
-     - -10.45
-     - 0.58
-     - -12.40
+     - -10.55
+     - 0.59
+     - -11.89
      - 0.48
-     - 16.14
+     - 16.13
    * - slow_hot
-     - -8.96
-     - 0.44
-     - -9.37
-     - 0.51
-     - 13.32
+     - -9.01
+     - 0.45
+     - -9.18
+     - 0.45
+     - 13.30
    * - slow_cold
-     - -9.49
+     - -9.57
      - 0.49
-     - -8.88
-     - 0.44
-     - 16.89
+     - -8.62
+     - 0.38
+     - 16.85
    * - fast_cold
-     - -13.85
-     - 0.74
-     - -8.49
-     - 0.60
+     - -14.08
+     - 0.79
+     - -8.94
+     - 0.64
      - 18.88
 
-S22 at fast_cold keeps only 0.49 dB. Stepping every instance there shows Q2
-still sets most of its spread (0.18 dB for each instance against 0.09 dB for
-each Q1 instance). The shortest runs that show the repair are the sparam
+S22 keeps 0.62 dB at slow_cold and 0.94 dB at fast_cold, where the spread
+is widest. Stepping every instance at fast_cold shows that Q2 still sets
+most of it (0.18 dB for each instance against 0.09 dB for each Q1
+instance). The shortest runs that show the repair are the sparam
 bench at slow_hot (S11) and at fast_cold (S22), each with its 20 seeds.
