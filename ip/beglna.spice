@@ -69,15 +69,16 @@ Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 Xac2   c2a   tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
 
-* resonates the output node (about 730 ohm and 54 fF into c2's access at
-* 30 GHz, tt) near the band centre
-XLo    no    nvdd  vss coil ind=232p cp=10f
+* resonates the output node at 30 GHz, including the substrate capacitance
+* of Q2's eight instances
+XLo    no    nvdd  vss coil ind=226p cp=10f
 
-* 460 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
-XRo    no    nvdd  vss rppd w=2u l=3.3u
+* 400 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
+* and over the mismatch seeds
+XRo    no    nvdd  vss rppd w=2u l=2.8u
 
-* 105 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=8.3u l=8.3u
+* 111 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=8.6u l=8.6u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 
