@@ -13,21 +13,38 @@
 # every other cap_cmim over it.
 
 set devices {
-    {Q1a    npn13G2      {c1 b1 e1}            -      -      8}
-    {Q1b    npn13G2      {c1 b1 e1}            -      -      8}
-    {Q2a    npn13G2      {c2 b2a c1}           -      -      8}
-    {Q2b    npn13G2      {c2 b2b c1}           -      -      8}
+    {Q1a    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1b    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1c    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1d    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1e    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1f    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1g    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q1h    npn13G2      {c1 b1 e1}            -      -      2}
+    {Q2a    npn13G2      {c2 b2a c1}           -      -      2}
+    {Q2b    npn13G2      {c2 b2a c1}           -      -      2}
+    {Q2c    npn13G2      {c2 b2a c1}           -      -      2}
+    {Q2d    npn13G2      {c2 b2a c1}           -      -      2}
+    {Q2e    npn13G2      {c2 b2b c1}           -      -      2}
+    {Q2f    npn13G2      {c2 b2b c1}           -      -      2}
+    {Q2g    npn13G2      {c2 b2b c1}           -      -      2}
+    {Q2h    npn13G2      {c2 b2b c1}           -      -      2}
     {Rb2a   rsil         {vb2 b2a}             2      1.5    -}
     {Rb2b   rsil         {vb2 b2b}             2      1.5    -}
-    {Cb2    cap_cmim     {vb2 gb2}             15.3   15.3   -}
+    {Cb2a   cap_cmim     {vb2 gb2}             10.8   10.8   -}
+    {Cb2b   cap_cmim     {vb2 gb2}             10.8   10.8   -}
     {Qref   npn13G2      {cref bref vss}       -      -      1}
     {Rbl    rppd         {c1 vss}              0.5    142    -}
     {Rs     rppd         {vdiv vb2}            0.5    0.5    -}
-    {Rc     rppd         {hb cref}             1      7.6    -}
+    {Rc     rppd         {hb cref}             1      10.8   -}
     {Rbref  rppd         {hel bref}            0.5    7.7    -}
     {Rb1    rppd         {hel bias}            4      3.8    -}
-    {Qh     npn13G2      {vdd hb hel}          -      -      8}
-    {Rh     rppd         {hel vss}             0.5    79     -}
+    {Qh     npn13G2      {hc hb hel}           -      -      8}
+    {Rh     rppd         {hel vss}             0.5    11.3   -}
+    {MPh    sg13_hv_pmos {htop bgate vdd vdd}  10     0.45   1}
+    {Rhc    rppd         {htop hc}             0.5    5.5    -}
+    {MNc5   sg13_hv_nmos {hc boff vss vss}     4      0.45   1}
+    {MNc6   sg13_hv_nmos {hc bgate vss vss}    4      0.45   1}
     {MPr    sg13_hv_pmos {hb bgate iref iref}  100    0.45   10}
     {MNc3   sg13_hv_nmos {hb boff vss vss}     4      0.45   1}
     {MNc4   sg13_hv_nmos {hb bgate vss vss}    4      0.45   1}
@@ -42,6 +59,7 @@ set devices {
     {MNc2   sg13_hv_nmos {vdiv voff vss vss}   1      1      1}
     {Cd     cap_cmim     {vdiv vss}            50     50     -}
     {Chb    cap_cmim     {hb vss}              25.8   25.8   -}
+    {Chc    cap_cmim     {hc vss}              20     20     -}
     {MN1    sg13_hv_nmos {enb en vss vss}      2      0.45   1}
     {MP1    sg13_hv_pmos {enb en vdd vdd}      4      0.45   1}
     {MPa    sg13_hv_pmos {ra enb vdd vdd}      2      0.45   1}
@@ -276,36 +294,48 @@ proc stub {net x y layer} {
 # Cascode
 # ==============================================================================
 
-# Q1a, Qref and Q1b in one row, Q2a and Q2b straight above the Q1 halves,
-# Cb2 and the two rsils between the Q2 bases, over Qref
-# The gap between the halves holds Cb2's bottom plate and an rsil on each
-# side of it, 0.7 um clear of the Q2 guard rings.
-lassign [device Cb2] - - - cb2_w cb2_l
+# Q1a to Q1d, Qref and Q1e to Q1h in one row, each Q2 straight above its Q1.
+# Each Q2 group is split into pairs by its base rsil, and its half of Cb2
+# sits above that rsil, so the four bases reach the plate from both sides.
+set q1_names {Q1a Q1b Q1c Q1d Q1e Q1f Q1g Q1h}
+set groups   {{Q2a Q2b Q2c Q2d Rb2a Cb2a} {Q2e Q2f Q2g Q2h Rb2b Cb2b}}
+lassign [device Cb2a] - - - cb2_w cb2_l
 lassign [device Rb2a] - - - rsil_w rsil_l
-set cb2_half [expr {$cb2_w / 2.0 + 0.6}]
-set x_rsil   [expr {$cb2_half + 0.65}]
 set span_q   [expr {([lindex [device Q1a] 5] - 1) * $npn_width}]
+set cell_q   [expr {2 * $npn_left + $span_q}]
+set cell_ref [expr {2 * $npn_left}]
+set space_q  0.6
+set gap_rsil [expr {$rsil_w + 1.4}]
 set margin   1.0
-set gap      [expr {$x_rsil + $rsil_w / 2.0 + 0.7}]
-set x_q1a    [expr {$margin + $npn_left}]
-set x_center [expr {$x_q1a + $span_q + $npn_left + $gap}]
-set x_q1b    [expr {$x_center + $gap + $npn_left}]
-# Q1 is raised when a longer Cb2 would reach below the bottom edge
-set y_q1     [expr {max(8.5, $cb2_l - $rsil_l - 6.9)}]
+set y_q1     8.5
 set y_q2     [expr {$y_q1 + $npn_top + $npn_bottom + 0.6}]
 
-npn Q1a  $x_q1a    $y_q1
-npn Qref $x_center $y_q1
-npn Q1b  $x_q1b    $y_q1
-npn Q2a  $x_q1a    $y_q2
-npn Q2b  $x_q1b    $y_q2
+# left edges of the row, with the rsil gaps between the pairs
+set x $margin
+foreach {name after} {Q1a 0 Q1b 1 Q1c 0 Q1d 0 Qref 0 Q1e 0 Q1f 1 Q1g 0 Q1h 0} {
+    set width [expr {$name eq "Qref" ? $cell_ref : $cell_q}]
+    set x_origin($name) [expr {$x + $npn_left}]
+    set x [expr {$x + $width + $space_q}]
+    if {$after} {
+        lappend x_gaps [expr {$x - $space_q + $gap_rsil / 2.0}]
+        set x [expr {$x - $space_q + $gap_rsil}]
+    }
+}
+set x_cascode_right [expr {$x - $space_q}]
+set x_center $x_origin(Qref)
 
-# c1: each Q1 collector strip carries a Metal2 bar, tied by four fingers to
+foreach name $q1_names upper {Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h} {
+    npn $name  $x_origin($name) $y_q1
+    npn $upper $x_origin($name) $y_q2
+}
+npn Qref $x_center $y_q1
+
+# c1: each Q1 collector strip carries a Metal2 bar, tied by two fingers to
 # the Q2 emitter bar above it; fingers rather than a plate keep c1 small.
-# The halves are joined across the gap.
-set fingers 4
+# One Metal2 bar joins all eight just above the collector strips.
+set fingers 2
 set finger_width 1.2
-foreach {lower upper} {Q1a Q2a Q1b Q2b} {
+foreach lower $q1_names upper {Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h} {
     lassign [npn_strip $lower c] x1 y1 x2 y2
     rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.075}] [expr {$x2 - 0.05}] [expr {$y2 - 0.075}]
     rect m2 $x1 [expr {$y1 + 0.075}] $x2 [expr {$y2 - 0.075}]
@@ -320,105 +350,95 @@ foreach {lower upper} {Q1a Q2a Q1b Q2b} {
 lassign [npn_strip Q1a c] - y_c1
 set y_join [expr {$y_c1 + 1.0}]
 set last [expr {$fingers - 1}]
-rect m2 $finger_x(Q1a,$last) $y_join $finger_x(Q1b,0) [expr {$y_join + 0.6}]
+rect m2 [expr {$finger_x(Q1a,0) - $finger_width / 2.0}] $y_join [expr {$finger_x(Q1h,$last) + $finger_width / 2.0}] [expr {$y_join + 0.6}]
 label_at c1 m2 $finger_x(Q1a,0) [expr {$y_q1 + 4.5}]
 
 # e1: emitter bars up to Metal3 and straight down to the bottom edge
-foreach name {Q1a Q1b} {
+foreach name $q1_names {
     lassign [npn_strip $name e] x1 y1 x2 y2
     rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
     rect m3 $x1 0 $x2 $y2
 }
 lassign [npn_strip Q1a e] e1_left
-lassign [npn_strip Q1b e] - - e1_right
+lassign [npn_strip Q1h e] - - e1_right
 rect m3 $e1_left 0 $e1_right 1.0
-label_at e1 m3 [expr {$x_q1a + $span_q / 2.0}] 0.5
+label_at e1 m3 $x_origin(Q1a) 0.5
 
-# b1: three Metal1 fingers from each base strip down to a Metal1 bus under
-# both halves, which leaves at the bottom edge under Qref, midway between
-# the halves. Fingers and Metal1 keep the overlap with e1's plate small.
+# b1: two Metal1 fingers from each base strip down to a Metal1 bus under the
+# row, which leaves at the bottom edge under Qref. Fingers and Metal1 keep
+# the overlap with e1's bars small.
 set y_b1 [list [expr {$y_q1 - 5.6}] [expr {$y_q1 - 3.7}]]
-foreach name {Q1a Q1b} {
+foreach name $q1_names {
     lassign [npn_strip $name b] x1 y1 x2 y2
-    set pitch [expr {($x2 - $x1) / 3.0}]
-    for {set k 0} {$k < 3} {incr k} {
+    set pitch [expr {($x2 - $x1) / 2.0}]
+    for {set k 0} {$k < 2} {incr k} {
         set xf [expr {$x1 + ($k + 0.5) * $pitch}]
         rect m1 [expr {$xf - 0.6}] [lindex $y_b1 1] [expr {$xf + 0.6}] $y2
     }
 }
 lassign [npn_strip Q1a b] b1_left
-lassign [npn_strip Q1b b] - - b1_right
+lassign [npn_strip Q1h b] - - b1_right
 set b1_exit 2.0
 rect m1 $b1_left [lindex $y_b1 0] $b1_right [lindex $y_b1 1]
 rect m1 [expr {$x_center - $b1_exit}] 0 [expr {$x_center + $b1_exit}] [lindex $y_b1 1]
 label_at b1 m1 $x_center 0.2
 
-# c2: collector strips up on Metal1 to a Metal2 plate along each Q2 half,
-# and from the plates' inner ends a Metal3 bar across the gap, labelled at
-# its top edge over the centre. Metal2 starts well above the strip, away
-# from the emitter bar (c1), and Metal3 covers no more than the gap and the
-# overlap, for a small c2.
-set c2_overlap 3.0
-foreach {name inner} {Q2a right Q2b left} {
+# c2: collector strips up on Metal1 to one Metal2 plate over all eight, and
+# from the plate's middle a Metal3 bar up to the top edge
+set c2_exit 1.4
+foreach name {Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h} {
     lassign [npn_strip $name c] x1 y1 x2 y2
     rect m1 $x1 $y1 $x2 [expr {$y2 + 1.6}]
     rect via1 [expr {$x1 + 0.05}] [expr {$y2 + 0.85}] [expr {$x2 - 0.05}] [expr {$y2 + 1.55}]
-    rect m2 $x1 [expr {$y2 + 0.8}] $x2 [expr {$y2 + 3.0}]
-    if {$inner eq "right"} {
-        rect via2 [expr {$x2 - $c2_overlap}] [expr {$y2 + 0.85}] [expr {$x2 - 0.05}] [expr {$y2 + 2.95}]
-    } else {
-        rect via2 [expr {$x1 + 0.05}] [expr {$y2 + 0.85}] [expr {$x1 + $c2_overlap}] [expr {$y2 + 2.95}]
-    }
 }
-lassign [npn_strip Q2a c] - - c2_left y_c2
-lassign [npn_strip Q2b c] c2_right
-set c2_left  [expr {$c2_left - $c2_overlap}]
-set c2_right [expr {$c2_right + $c2_overlap}]
-set y_c2_top [expr {$y_c2 + 3.0}]
-rect m3 $c2_left [expr {$y_c2 + 0.25}] $c2_right $y_c2_top
-label_at c2 m3 $x_center [expr {$y_c2_top - 0.2}]
+lassign [npn_strip Q2a c] c2_left - - y_c2
+lassign [npn_strip Q2h c] - - c2_right
+set y_c2_plate [list [expr {$y_c2 + 0.8}] [expr {$y_c2 + 3.0}]]
+rect m2 $c2_left [lindex $y_c2_plate 0] $c2_right [lindex $y_c2_plate 1]
+rect via2 [expr {$x_center - $c2_exit + 0.05}] [expr {[lindex $y_c2_plate 0] + 0.05}] [expr {$x_center + $c2_exit - 0.05}] [expr {[lindex $y_c2_plate 1] - 0.05}]
 
-
-# Q2 bases on Metal1 to the rsils, whose top contacts climb to TopMetal1 just
-# outside Cb2's bottom plate and step onto its top plate
-foreach {name rsil side} {Q2a Rb2a -1 Q2b Rb2b 1} {
-    lassign [device $rsil] - - - w l
-    generate $rsil rsil [list w $w l $l bar 0 guard 0]
+# Q2 bases: each group's strips widened downwards into one Metal1 bus,
+# which crosses its rsil gap over the rsil's lower contact. The rsil's upper
+# contact climbs to TopMetal1, which runs straight up onto Cb2's top plate.
+# The bottom plate reaches down past its cell to a row of via stacks onto a
+# Metal1 bar, gb2, that joins both halves above the Q2 row.
+set y_stack   [expr {[lindex $y_c2_plate 1] + 0.5}]
+set y_cap     [expr {$y_stack + 0.5}]
+set cap_half  [expr {$cb2_w / 2.0 + 0.6}]
+set stack_dx  {-5.0 -3.8 -2.6 -1.4 1.4 2.6 3.8 5.0}
+foreach group $groups x_gap $x_gaps {
+    lassign $group qa qb qc qd rsil cap
+    lassign [npn_strip $qa b] x1 y1
+    lassign [npn_strip $qd b] - - x2 y2
+    set y_base [expr {($y1 + $y2) / 2.0}]
+    rect m1 $x1 [expr {$y1 - 1.2}] $x2 $y2
+    generate $rsil rsil [list w $rsil_w l $rsil_l bar 0 guard 0]
     lassign [child_pin $rsil R2] px py
     lassign $::own($rsil) ox oy
-    lassign [npn_strip $name b] x1 y1 x2 y2
-    set x_base [expr {$x_center + $side * $x_rsil}]
-    set y_base [expr {($y1 + $y2) / 2.0}]
-    place $rsil [expr {$x_base - ($px - $ox)}] [expr {$y_base - ($py - $oy)}]
-    if {$side < 0} {
-        rect m1 [expr {$x2 - 0.3}] [expr {$y_base - 0.4}] $x_base [expr {$y_base + 0.4}]
-    } else {
-        rect m1 $x_base [expr {$y_base - 0.4}] [expr {$x1 + 0.3}] [expr {$y_base + 0.4}]
-    }
+    place $rsil [expr {$x_gap - ($px - $ox)}] [expr {$y_base - ($py - $oy)}]
     lassign [pin $rsil R1] tx ty
     stack $tx $ty 2 6
     set rsil_top($rsil) [list $tx $ty]
-}
 
-# Cb2 centred between the rsils, its top plate reaching their TopMetal1 pads
-set y_tab [lindex $rsil_top(Rb2a) 1]
-generate Cb2 cap_cmim [list w $cb2_w l $cb2_l]
-set y_cb2 [expr {$y_tab + 0.82 - ($cb2_l / 2.0 - 0.2)}]
-place Cb2 [expr {$x_center - $cb2_half}] [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
-foreach rsil {Rb2a Rb2b} {
-    lassign $rsil_top($rsil) tx ty
-    set inner [expr {$tx < $x_center ? $x_center - ($cb2_w / 2.0 - 0.5) : $x_center + ($cb2_w / 2.0 - 0.5)}]
-    set outer [expr {$tx < $x_center ? $tx - 0.82 : $tx + 0.82}]
-    rect m6 $outer [expr {$ty - 0.82}] $inner [expr {$ty + 0.82}]
-}
+    generate $cap cap_cmim [list w $cb2_w l $cb2_l]
+    place $cap [expr {$x_gap - $cap_half}] $y_cap
+    set plate_bottom [expr {$y_cap + 0.8}]
+    rect m6 [expr {$tx - 0.86}] [expr {$ty - 0.86}] [expr {$tx + 0.86}] [expr {$plate_bottom + 1.0}]
 
-# gb2: the bottom plate runs on Metal5 straight down to the bottom edge
-set y_plate [expr {$y_cb2 - ($cb2_l / 2.0 + 0.6)}]
-rect m5 [expr {$x_center - $cb2_half}] 0 [expr {$x_center + $cb2_half}] [expr {$y_plate + 0.5}]
-label_at gb2 m5 [expr {$x_center - $cb2_half + 1.0}] 0.5
+    rect m5 [expr {$x_gap - $cap_half}] [expr {$y_stack - 0.4}] [expr {$x_gap + $cap_half}] [expr {$y_cap + 0.3}]
+    foreach dx $stack_dx {
+        stack [expr {$x_gap + $dx}] $y_stack 1 5
+    }
+}
+lassign $x_gaps x_gap_a x_gap_b
+rect m1 [expr {$x_gap_a - $cap_half}] [expr {$y_stack - 0.3}] [expr {$x_gap_b + $cap_half}] [expr {$y_stack + 0.3}]
+label_at gb2 m1 $x_center $y_stack
+set y_top [expr {$y_cap + 2 * $cap_half}]
+rect m3 [expr {$x_center - $c2_exit}] [lindex $y_c2_plate 0] [expr {$x_center + $c2_exit}] $y_top
+label_at c2 m3 $x_center [expr {$y_top - 0.2}]
 
 # Qref: collector (cref) and base (bref) step out to its right on Metal1 and
-# leave on Metal4 over Q1b, as the emitter does to VSS
+# leave on Metal4 over Q1e to Q1h, as the emitter does to VSS
 lassign [npn_strip Qref c] x1 y1 x2 y2
 set x_ref [expr {$x2 + 0.7}]
 set y_cref [expr {($y1 + $y2) / 2.0}]
@@ -436,37 +456,50 @@ stack $x_center $y_q1 2 4
 proc strap {name metal length width what} {
     puts [format "lna_core.tcl: strap %-4s %-4s length %6.2f width %6.2f  %s" $name $metal $length $width $what]
 }
+proc centre_of {name which} {
+    lassign [npn_strip $name $which] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}]]
+}
 lassign [npn_strip Q1a b] x1 y1 x2 y2
-set half_centre [expr {($x1 + $x2) / 2.0}]
-strap b1 M1 [expr {$y1 - [lindex $y_b1 1]}] 3.6 "base strip to bus, three fingers of 1.2 a half"
-strap b1 M1 [expr {$x_center - $half_centre}] [expr {[lindex $y_b1 1] - [lindex $y_b1 0]}] "bus, half centre to exit"
+strap b1 M1 [expr {$y1 - [lindex $y_b1 1]}] 2.4 "base strip to bus, two fingers of 1.2 an instance"
+lassign [centre_of Q1a b] xa
+lassign [centre_of Q1d b] xd
+strap b1 M1 [expr {$x_center - $xd}] [expr {[lindex $y_b1 1] - [lindex $y_b1 0]}] "bus, nearest instance (Q1d) to exit"
+strap b1 M1 [expr {$x_center - $xa}] [expr {[lindex $y_b1 1] - [lindex $y_b1 0]}] "bus, farthest instance (Q1a) to exit"
 strap b1 M1 [lindex $y_b1 1] [expr {2 * $b1_exit}] "exit to bottom edge"
-lassign [npn_strip Q1a e] x1 y1 x2 y2
-strap e1 M3 [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "emitter bar centre to bottom edge, each half"
-lassign [npn_strip Q2a c] x1 y1 x2 y2
-strap c2 M1/2 [expr {$y_c2_top - ($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] "collector strip up to the plate, each half"
-strap c2 M1/2 [expr {$x2 - ($x1 + $x2) / 2.0}] 2.2 "plate, half centre to its inner end"
-strap c2 M3 [expr {$x_center - $x2 + $c2_overlap}] [expr {$y_c2_top - $y_c2 - 0.25}] "bar, overlap on the plate to the top-edge label"
-lassign [npn_strip Q2a b] x1 y1 x2 y2
-strap Cb2 M1 [expr {($x_center - $x_rsil) - $x2}] 0.8 "Q2 base strip end to rsil, each side"
-strap Cb2 TM1 [expr {$x_rsil - ($cb2_w / 2.0 - 0.2)}] 1.64 "rsil top contact to Cb2 top plate, each side"
-strap gb2 M5 $y_plate [expr {2 * $cb2_half}] "Cb2 bottom plate to bottom edge"
+lassign [centre_of Q1a e] - ye we
+strap e1 M3 $ye $we "each emitter bar centre straight down to the bottom edge"
+lassign [centre_of Q2a c] - yc wc
+strap c2 M1/2 [expr {[lindex $y_c2_plate 1] - $yc}] $wc "each collector strip up to the plate"
+lassign [centre_of Q2d c] xd
+lassign [centre_of Q2a c] xa
+strap c2 M2 [expr {$x_center - $xd}] 2.2 "plate, nearest instance (Q2d) to the exit"
+strap c2 M2 [expr {$x_center - $xa}] 2.2 "plate, farthest instance (Q2a) to the exit"
+strap c2 M3 [expr {$y_top - [lindex $y_c2_plate 0]}] [expr {2 * $c2_exit}] "exit, plate to the top edge"
+lassign [centre_of Q2b b] xb yb
+lassign [centre_of Q2a b] xa
+strap Cb2 M1 [expr {$x_gap_a - $xb}] 1.44 "base bus, inner instance (Q2b, Q2c) to rsil"
+strap Cb2 M1 [expr {$x_gap_a - $xa}] 1.44 "base bus, outer instance (Q2a, Q2d) to rsil"
+lassign $rsil_top(Rb2a) tx ty
+strap Cb2 poly [expr {$ty - $yb}] $rsil_w "rsil, lower to upper contact"
+strap Cb2 TM1 [expr {$y_cap + 0.8 - $ty}] 1.64 "upper contact (via stack) to the top plate's lower edge"
+strap Cb2 M5 [expr {$y_cap + 0.8 - $y_stack}] [expr {2 * $cap_half}] "bottom plate's lower edge to the via stacks"
+strap Cb2 V1-4 [expr {$y_stack - $y_stack}] [expr {[llength $stack_dx] * 0.4}] "via stacks, Metal5 to Metal1 (gb2), [llength $stack_dx] a half"
 
 # ==============================================================================
 # Feeds from the cascode to the tracks
 # ==============================================================================
 
 # Each leaves the cascode on its own layer and height, and climbs to a
-# Metal5 column of its own right of Q1b.
-set c1_right [expr {$finger_x(Q1b,$last) + 0.5}]
-set x_column [expr {$x_q1b + $span_q + $npn_left + 1.5}]
-set y_feed_c1 [expr {$y_join + 0.3}]
+# Metal5 column of its own right of Q1h. The vb2 feed starts at Rb2a's rsil
+# and passes over Rb2b's on its way.
+set x_column [expr {$x_cascode_right + 1.5}]
 set feeds [list \
     [list bref 4 $y_bref $x_ref] \
     [list cref 4 $y_cref $x_ref] \
     [list vss  4 $y_q1   $x_center] \
-    [list c1   2 $y_feed_c1 [expr {$c1_right - 0.5}]] \
-    [list vb2  4 $y_tab  [lindex $rsil_top(Rb2b) 0]]]
+    [list c1   2 [expr {$y_join + 0.3}] [expr {$finger_x(Q1h,$last) - 0.5}]] \
+    [list vb2  4 [lindex $rsil_top(Rb2a) 1] [lindex $rsil_top(Rb2a) 0]]]
 foreach feed $feeds {
     lassign $feed net level y x_from
     set x_column [expr {$x_column + 1.2}]
@@ -482,7 +515,7 @@ set x_row [expr {$x_column + 2.5}]
 # Bias row
 # ==============================================================================
 
-set rf_names {Q1a Q1b Q2a Q2b Rb2a Rb2b Cb2 Qref}
+set rf_names {Q1a Q1b Q1c Q1d Q1e Q1f Q1g Q1h Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h Rb2a Rb2b Cb2a Cb2b Qref}
 set x $x_row
 set y_row 0.0
 set row_top 0.0
@@ -675,6 +708,12 @@ foreach net $ports {
     if {[info exists track($net)]} {
         label_at $net m4 [expr {$x_end - 0.2}] $track($net)
     }
+}
+
+# inner nets that the benches probe
+foreach net {hc hel htop dd1 dd2} {
+    if {![info exists track($net)]} {fail "probed net $net has no track"}
+    label_at $net m4 $x_max($net) $track($net)
 }
 
 # ==============================================================================
