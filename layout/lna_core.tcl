@@ -99,18 +99,26 @@ set ports {b1 e1 c2 gb2 bias vdd vss iref en}
 # Magic extracts no inductance and no wire resistance here, so these straps
 # are modelled outside the core from the lengths below (um, with the sizes
 # above). The script prints the same figures from the drawing as it runs.
+# Every Q1 and Q2 instance has its own path, and the two Cb2 loops run in
+# parallel; in each, the rsil feeds an inner and an outer instance on
+# either side.
 #
 #   strap  metal  length  width  path
-#   b1     M1       2.44   3.6   base strip to the bus, three 1.2 um fingers a half
-#   b1     M1      20.42   1.9   bus, from each half's centre to the exit
+#   b1     M1       2.44   2.4   base strip to the bus, two 1.2 um fingers an instance
+#   b1     M1       8.23   1.9   bus, nearest instance (Q1d, Q1e) to the exit
+#   b1     M1      38.48   1.9   bus, farthest instance (Q1a, Q1h) to the exit
 #   b1     M1       4.80   4.0   exit, bus to the bottom edge under Qref
-#   e1     M3       8.49  14.8   emitter bar centre to the bottom edge, each half
-#   c2     M1/M2    3.22  14.8   collector strip up to the plate, each half
-#   c2     M1/M2    7.40   2.2   plate, from each half's centre to its inner end
-#   c2     M3      16.02   2.75  bar, from its overlap on each plate to the label
-#   Cb2    M1       4.07   0.8   Q2 base strip end to its rsil, each side
-#   Cb2    TM1      1.45   1.64  rsil top contact (via stack) to Cb2's top plate, each side
-#   gb2    M5       2.09  16.5   Cb2's bottom plate to the bottom edge
+#   e1     M3       8.49   3.7   each emitter bar centre straight down to the bottom edge
+#   c2     M1/M2    3.22   3.7   each collector strip up to the plate
+#   c2     M2       8.23   2.2   plate, nearest instance (Q2d, Q2e) to the exit
+#   c2     M2      38.48   2.2   plate, farthest instance (Q2a, Q2h) to the exit
+#   c2     M3      15.20   2.8   exit, plate to the top edge over Qref
+#   Cb2    M1       5.98   1.44  base bus, inner instance to its rsil
+#   Cb2    M1      15.13   1.44  base bus, outer instance to its rsil
+#   Cb2    poly     1.90   2.0   rsil, lower to upper contact
+#   Cb2    TM1      5.50   1.64  upper contact (via stack) to the top plate's lower edge
+#   Cb2    M5       1.30  12.0   bottom plate's lower edge to its via stacks
+#   Cb2    V1-V4     -     8 x 0.4  via stacks, Metal5 down to the Metal1 gb2 bar
 
 # ==============================================================================
 # Set-up
