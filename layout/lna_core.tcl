@@ -116,7 +116,7 @@ set ports {b1 e1 c2 gb2 bias vdd vss iref en}
 #   Cb2    M1       5.98   1.44  base bus, inner instance to its rsil
 #   Cb2    M1      15.13   1.44  base bus, outer instance to its rsil
 #   Cb2    poly     1.90   2.0   rsil, lower to upper contact
-#   Cb2    TM1      5.50   1.64  upper contact (via stack) to the top plate's lower edge
+#   Cb2    TM1      5.50   1.72  upper contact (via stack) to the top plate's lower edge
 #   Cb2    M5       1.30  12.0   bottom plate's lower edge to its via stacks
 #   Cb2    V1-V4     -     8 x 0.4  via stacks, Metal5 down to the Metal1 gb2 bar
 
@@ -490,9 +490,9 @@ strap Cb2 M1 [expr {$x_gap_a - $xb}] 1.44 "base bus, inner instance (Q2b, Q2c) t
 strap Cb2 M1 [expr {$x_gap_a - $xa}] 1.44 "base bus, outer instance (Q2a, Q2d) to rsil"
 lassign $rsil_top(Rb2a) tx ty
 strap Cb2 poly [expr {$ty - $yb}] $rsil_w "rsil, lower to upper contact"
-strap Cb2 TM1 [expr {$y_cap + 0.8 - $ty}] 1.64 "upper contact (via stack) to the top plate's lower edge"
+strap Cb2 TM1 [expr {$y_cap + 0.8 - $ty}] 1.72 "upper contact (via stack) to the top plate's lower edge"
 strap Cb2 M5 [expr {$y_cap + 0.8 - $y_stack}] [expr {2 * $cap_half}] "bottom plate's lower edge to the via stacks"
-strap Cb2 V1-4 [expr {$y_stack - $y_stack}] [expr {[llength $stack_dx] * 0.4}] "via stacks, Metal5 to Metal1 (gb2), [llength $stack_dx] a half"
+puts [format "lna_core.tcl: strap Cb2  V1-4 %d via stacks of 0.4 a half, Metal5 down to the Metal1 gb2 bar" [llength $stack_dx]]
 
 # ==============================================================================
 # Feeds from the cascode to the tracks
