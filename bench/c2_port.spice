@@ -24,11 +24,16 @@ XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
 XRdb   nb    ndb   vss rppd w=4u l=0.4u
 XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
 
-Xsb1   b1a   b1    strap len=10u wid=4u paths=2
-Xse1   e1    e1a   strap len=5u  wid=8u paths=2
+Xsb1x  b1a   nb1x  strap len=4.8u   wid=4u   rsh=0.110
+Xsb1b  nb1x  nb1f  strap len=17.05u wid=1.9u rsh=0.110 paths=2
+Xsb1f  nb1f  b1    strap len=2.44u  wid=2.4u rsh=0.110 paths=8
+Xse1   e1    e1a   strap len=8.49u  wid=3.7u paths=8
 Xae1   e1a   vss   access
-Xagb2  gb2   vss   strap len=10u wid=4u paths=2
-Xsc2   c2    c2a   strap len=8u  wid=4u paths=2
+Xagb2b gb2   ngb2  strap len=4.13u  wid=1.44u rsh=0.110 paths=2
+Xagb2t ngb2  vss   strap len=11.8u  wid=1.72u rsh=0.018 paths=2
+Xsc2s  c2    nc2p  strap len=3.22u  wid=3.7u paths=8
+Xsc2p  nc2p  nc2x  strap len=17.05u wid=2.2u paths=2
+Xsc2x  nc2x  c2a   strap len=15.2u  wid=2.8u
 Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 Xac2   c2a   tc2   access
 
