@@ -123,7 +123,139 @@ covers it.
        switch drops about 30 mV. The pin keeps 0.29 V at slow_cold.
      - the project's row iref_headroom from bias, at 2.0 V at every corner
 
-3 Status
+3 Review of the first circuit
+=============================
+
+The first circuit was reviewed after its schematic sign-off by a reviewer
+who read its netlists, benches and notes and measured three cases (R9, R13,
+R14) with the project's own decks at wider settings. The table lists each
+case with its fix and the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - K fell to -0.35 at 134 GHz and mu to 0.59 at 121 GHz at fast_cold,
+       with K under 1 from 85 to 182 GHz, while every row stopped at 60 GHz.
+     - serious
+     - The cause was Cb2's 15 pH return. Cb2 is now two halves, one
+       against each group of Q2 bases with its plate on a via stack, and
+       the loop is modelled from the drawn lengths outside the core.
+     - the project's rows k_wide and mu_wide (sparam_wide, 0.1 to 200 GHz)
+       at every corner; c2_port r_c2_min_ohm
+   * - R10
+     - The Q2 base loop kept only 0.9 ohm into c2 at fast_cold, and the
+       drawn strap of the loop would be extracted as nothing.
+     - serious
+     - The loop's strap and via stack stand in ip/beglna.spice as the
+       gb2 strap elements, sized from the layout script's strap table.
+     - c2_port r_c2_min_ohm at fast_cold and at the crossings; terminate
+       and k_wide at fast_cold on the extracted core
+   * - R11
+     - Straps in Q1's emitter and base were neither drawn nor extracted,
+       about 0.2 dB of S21 for each pH of emitter.
+     - serious
+     - Each Q1 emitter runs straight down to e1. b1, e1 and c2 carry strap
+       elements outside the core, sized from the drawn lengths.
+     - sparam and noise at slow_hot on the extracted core
+   * - R12
+     - Probed inner nets (c1, cref) could be missing from a drawn core.
+     - moderate
+     - The layout script labels c1, cref and every other probed net (hc,
+       hel, htop, dd1, dd2) on metal in the top cell.
+     - bias and wake on the extracted core; the layout fault run
+   * - R13
+     - The beta helper sat at 1.50 to 1.60 V at 2.4 V, over BVceo, and
+       charged the bias node at 2.1 V on the enable edge.
+     - moderate
+     - Qh's collector hangs from VDD through MPh and a 3 kohm rppd with
+       0.6 pF, and is clamped with its base while disabled.
+     - the project's row vce_hbt (bias, 2.4 V, every corner); Qh gated into
+       vce_peak (wake)
+   * - R14
+     - Over 20 seeds at each corner S11 reached -7.70 dB (slow_hot) and
+       S22 -7.85 dB (fast_cold).
+     - serious
+     - Each instance's area draw moved the match through its capacitance,
+       so Q1 and Q2 are eight instances of Nx = 2 each, and the output
+       match was centred again.
+     - the project's rows s11_mismatch and s22_mismatch (20 seeds at each
+       of the four corners)
+
+4 Review of the changed plan
+============================
+
+The changed plan (the cascode split into eight instances, Cb2 in two
+halves, the straps outside the core, the helper's collector feed and the
+drawn core) was reviewed by a reviewer who was given only the specification
+and that plan. Figures came from hand calculation on the kit's model cards
+and from single-device runs, not from the design's own netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - A reference source that stays on while EN is low, and can drive the
+       pin above VDD + 0.7 V, pushes 300 uA through the off MPr and its
+       well, so the supply pin reads -26 uA (single-device run at 2.4 V,
+       85 C, pin at 3.08 V).
+     - serious
+     - None in the circuit. The reference comes from the chip's bias
+       generator on the same supply, which cannot drive the pin above VDD,
+       and the port table of the README now says so. The bench generator
+       is such a mirror.
+     - off idd_off_ua at 85 C at every corner, with the bench generator
+       left running
+   * - C2
+     - With a 10 um MPr the reference pin would leave a generator on the
+       2.0 V rail no headroom at slow_cold.
+     - moderate
+     - None needed. MPr is 100 um wide (ten fingers), and the pin keeps
+       0.25 V to VDD at slow_cold and 2.0 V.
+     - the project's row iref_headroom (bias, 2.0 V, every corner)
+   * - C3
+     - Cb2 with 2.35 pH resonates near 175 GHz, and a one-device slice
+       turned negative near 324 GHz at fast_cold with the rsil outside the
+       loop.
+     - moderate
+     - Each rsil lies inside its half's loop (Q2 bases, rsil, Cb2, gb2),
+       where the same slice stayed positive to 1 THz. The c2_port sweep
+       runs to 200 GHz, like k_wide. Nothing is claimed above 200 GHz.
+     - c2_port and k_wide at fast_cold on the extracted core
+   * - C4
+     - The strap estimates fitted the two-instance row. The eight-instance
+       row is 75 um long, so b1, c2 and the Cb2 loop grow to several pH.
+     - moderate
+     - Every strap is sized again from the drawn strap table, and the match
+       is centred on the extracted core.
+     - sparam, noise, sparam_wide and c2_port at every corner on the
+       extracted core
+   * - C5
+     - Qref is still one Nx = 1 instance, so the mirror ratio keeps a 10%
+       sigma and moves Q1's diffusion capacitance.
+     - minor
+     - Kept. The mismatch rows draw every device, Qref too.
+     - s11_mismatch, s22_mismatch, s21_mismatch and power_mismatch
+
+The reviewer also checked and found holding: Qh and Qref out of saturation
+at slow_cold and slow_hot, Qh under 1.3 V at 2.4 V at every corner, the
+thermal tail and the wake-up budget (about 50 ns by hand), the disabled
+leakage apart from C1, power at tt, the odd mode between the two Q2 groups,
+and the enable order of the new collector clamps.
+
+5 Status
 ========
 
 Every covering row above was met in the schematic sign-off run of this
