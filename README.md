@@ -11,8 +11,12 @@ Every interconnect is a slow-wave coplanar waveguide with floating shield strips
                      │              │  Cb2, Vb2 div.  │           │
          mirror ─── B ═Cb1          │  mirror, helper │          VDD ═Cdd ─ damper
                      └ damper       │  EN switches    │
-                                    └ e1, gb2 ─ 15 pH ─ ground plane
+                                    └ e1, gb2 ─ straps ─ ground plane
 ```
+
+lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generators and npn13G2 cells, and every bench simulates its extracted netlist (capacitance only). Magic extracts no inductance, so each strap inside the core (b1, e1, c2 and Cb2's loop to gb2) stands outside it in ip/beglna.spice, sized from the drawn lengths at 0.47 pH/um. The core measures 436 x 58 um (25,402 um2 from the sign-off's area figure).
+
+![lna_core as drawn](doc/lna_core_layout.png)
 
 ## 1 Results
 
@@ -55,7 +59,7 @@ The subcircuit beglna in ip/beglna.spice has these ports, in this order.
 | rfout | output    | RF output into a 50 ohm load, DC blocked on chip |
 | vdd   | supply    | 2.0 V to 2.4 V |
 | vss   | ground    | coplanar ground plane, circuit reference and substrate |
-| iref  | input     | bias reference, 300 uA sourced into the pin, with at least 0.15 V across the source |
+| iref  | input     | bias reference, 300 uA sourced into the pin from a generator on the same supply (which cannot drive the pin above VDD), with at least 0.15 V across the source |
 | en    | input     | active high, CMOS levels referred to VDD, gate load only |
 
 ## 3 Use
@@ -67,9 +71,9 @@ make
 make test
 ```
 
-`make test` runs the pytest tests of the measurement package, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make iip3` records the two-tone run in runs/iip3.txt.
+`make test` builds the drawn core's GDS (build/gds/lna_core.gds, never committed), runs the pytest tests, then `signoff run` on each configuration in signoff/ (beglna.toml for the macro, lna_core.toml for the drawn core's DRC, LVS, extraction and its own Vce row), then prints signoff/pending. Two records too long for CI are make targets: `make iip3` writes the two-tone run to runs/iip3.txt, and `make crossings` runs the shortest benches at the crossing corners of crossings/crossings.toml and writes runs/crossings.txt, failures too. `make png` redraws doc/lna_core_layout.png from the GDS.
 
-The project needs these tools, which this machine kind carries: ngspice 45 with OSDI, the IHP SG13G2 0.3.0 kit under PDK_ROOT, Python 3.11 (scikit-rf, NumPy, SciPy and pytest are installed from requirements.txt), and `signoff`, the project's sign-off command. signoff prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, which this machine kind carries: ngspice 45 with OSDI, the IHP SG13G2 0.3.0 kit under PDK_ROOT, Magic 8.3 with the kit's tech files, KLayout's Python module in $PYTHON_EXE (the kit's npn13G2 PCell and the EXTBlock layer), Python 3.11 (scikit-rf, NumPy, SciPy and pytest are installed from requirements.txt), and `signoff`, the project's sign-off command. signoff prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Files
 
@@ -78,7 +82,9 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 | ip/ | the circuit: beglna (top level), lna_core (cascode, mirror, switches), swcpw (line ladder), coil, pad |
 | bench/ | ngspice testbenches, one a file, and the supply and bias fixture |
 | meas/ | S-parameter, K, wake-up, ringing, tone and IP3 measurements on scikit-rf and NumPy |
-| tests/ | pytest tests of meas/ on known two-ports and waveforms |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script of the drawn core, the kit npn cells, the EXTBlock step and the picture script |
+| tests/ | pytest tests of meas/ on known two-ports and waveforms, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing corners outside the locked four and their run script |
 | doc/ | the design review table and one note for each design failure met |
-| runs/ | records of runs too long to repeat while working (runs/iip3.txt, from make iip3) |
+| runs/ | records of runs too long for CI (runs/iip3.txt from make iip3, runs/crossings.txt from make crossings) |
