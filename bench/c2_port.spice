@@ -15,9 +15,9 @@ beglna c2_port: resistance into c2 with the output match replaced by a port
 .subckt core_port rfin tc2 vdd vss iref en
 Xpadi  rfin  pi1   vss pad
 Xtli1  pi1   ti1   vss swcpw len=100u
-XCin   ti1   na    cap_cmim w=24.9u l=24.9u
-XLp    na    nb    vss coil ind=164p cp=8f
-XLs    na    ls1   vss coil ind=24p cp=3f
+XCin   ti1   na    cap_cmim w=29u l=29u
+XLp    na    nb    vss coil ind=150p cp=8f
+XLs    na    ls1   vss coil ind=6p cp=3f
 Xtli2  ls1   ti2   vss swcpw len=30u
 Xab1   ti2   b1a   access
 XCb1   nb    vss   cap_cmim w=36.5u l=36.5u

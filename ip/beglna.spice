@@ -15,19 +15,24 @@
 
 * The match values were sized from the impedance into b1 (16.4 - j39 ohm at
 * 30 GHz at tt) and then refined by simulation over the four corners, last
-* with the core's straps in.
+* on the extracted core, whose wiring capacitance on b1 pulled S11's minimum
+* down to 24 to 27 GHz.
 
 Xpadi  rfin  pi1   vss pad
 Xtli1  pi1   ti1   vss swcpw len=100u
 
-* 0.93 pF, DC block and part of the high-pass L match
-XCin   ti1   na    cap_cmim w=24.9u l=24.9u
+* 1.26 pF, DC block and part of the high-pass L match; raised from 0.93 pF
+* with Ls and Lp to bring S11's minimum back up towards 30 GHz
+XCin   ti1   na    cap_cmim w=29u l=29u
 
-* shunt coil, lifts the base resistance to 50 ohm with Ls
-XLp    na    nb    vss coil ind=164p cp=8f
+* shunt coil, lifts the base resistance to 50 ohm with Ls. 150 pH rather
+* than 164 pH costs about 0.2 dB of noise figure at slow_hot, but holds S11
+* over the mismatch seeds at slow_hot.
+XLp    na    nb    vss coil ind=150p cp=8f
 
-* series coil, leaves the base just capacitive for Lp to tune out
-XLs    na    ls1   vss coil ind=24p cp=3f
+* series coil, leaves the base just capacitive for Lp to tune out. The
+* access and the drawn b1 straps already carry about 21 pH, so 6 pH is left.
+XLs    na    ls1   vss coil ind=6p cp=3f
 Xtli2  ls1   ti2   vss swcpw len=30u
 Xab1   ti2   b1a   access
 
@@ -80,16 +85,16 @@ Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
 Xac2   c2a   tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
 
-* resonates the output node at 30 GHz, including the substrate capacitance
-* of Q2's eight instances
-XLo    no    nvdd  vss coil ind=226p cp=10f
+* resonates the output node at 30 GHz with the substrate capacitance of Q2
+* and the extracted wiring on c2
+XLo    no    nvdd  vss coil ind=196p cp=10f
 
-* 400 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every corner
-* and over the mismatch seeds
-XRo    no    nvdd  vss rppd w=2u l=2.8u
+* about 345 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every
+* corner and over the mismatch seeds; 400 ohm left 0.07 dB at fast_cold
+XRo    no    nvdd  vss rppd w=2u l=2.35u
 
-* 111 fF series arm of the shunt-L match to 50 ohm
-XCout  no    to1   cap_cmim w=8.6u l=8.6u
+* 133 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to1   cap_cmim w=9.4u l=9.4u
 Xtlo2  to1   po1   vss swcpw len=100u
 Xpado  rfout po1   vss pad
 
