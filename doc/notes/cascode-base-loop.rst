@@ -106,3 +106,86 @@ other corners. The Touchstone file carries seven significant digits, which
 resolve |S22| to about 5e-8, so the figure is resolved. It is not a
 marginal case: at the same point K is 1390, and the port-2 form of mu is
 1.0058. mu rises to 1.0003 at 1 GHz and 1.03 at 10 GHz.
+
+The margin on the extracted core
+--------------------------------
+
+Once the drawn core replaced the schematic, r_c2_min_ohm of the c2_port
+bench at fast_cold fell from 4.70 ohm (schematic) to 1.22 ohm (extracted
+core). The resistance into c2 falls steadily from 9.3 ohm at 40 GHz to 3.0
+ohm at 100 GHz and 1.22 ohm at 200 GHz, so the minimum sits at the top of
+the band. K and mu are not threatened by it: the wide K minimum stays near
+40 GHz at every corner.
+
+The extracted capacitance sets the loss, not the loop's drawn inductance
+alone. Each change below was made in a copy of the c2_port run at fast_cold
+(extracted core, 0.1 to 200 GHz) and reads r_c2_min_ohm, all at 200 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the extracted core
+     - r_c2_min_ohm
+   * - none
+     - 1.22 ohm
+   * - every wiring capacitance removed
+     - 5.32 ohm
+   * - capacitance on c2 removed
+     - 2.94 ohm
+   * - capacitance on c1 removed
+     - 2.32 ohm
+   * - capacitance on b1 removed
+     - 1.74 ohm
+   * - c1 to c2 (3.8 fF) removed
+     - 1.69 ohm
+   * - c2 to gb2 (4.3 fF) removed
+     - 1.39 ohm
+   * - c1 to ground (14.8 fF) doubled
+     - 0.89 ohm
+   * - Cb2 loop (3.7 pH) shorted
+     - 1.93 ohm
+   * - TopMetal1 part of the loop (2.8 pH) halved
+     - 1.52 ohm
+   * - c1 to c2 and c2 to gb2 removed, TopMetal1 part halved
+     - 2.29 ohm
+   * - c2 strap shorted (its 0.8 ohm removed with it)
+     - 0.60 ohm
+
+A larger Q2 base rsil was tried next, with the old match, in the same
+copies. It raises the margin only as K at 40 GHz and the match fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rsil (each)
+     - r_c2_min_ohm, fast_cold
+     - K minimum, fast_cold
+     - S22 worst, slow_cold
+   * - 2 um by 1.5 um (as drawn)
+     - 1.22 ohm
+     - 2.32
+     - -6.54 dB
+   * - 2 um by 3 um
+     - 1.77 ohm
+     - 2.07
+     - -6.10 dB
+   * - 2 um by 4.5 um
+     - 2.31 ohm
+     - 1.83
+     - -5.71 dB
+   * - 1 um by 3 um
+     - 3.21 ohm
+     - 1.46
+     - -5.12 dB
+   * - 0.5 um by 3 um
+     - 4.91 ohm
+     - 0.85
+     - -3.96 dB
+
+The rsil stays at 2 um by 1.5 um, because every size that restores a few
+ohms costs K and more S22 than the output match can recover. The margin at
+fast_cold therefore stays at 1.24 ohm with the new match
+(``signoff sim signoff/beglna.toml c2_port --corner fast_cold --samples 0``,
+extracted core) and misses the design goal of a few ohms. Restoring it
+needs less capacitance on c1 and c2 in the drawing, together with a shorter
+loop, since no single change above reaches 3 ohm.
