@@ -102,7 +102,8 @@ The sparam runs with their 20 seeds (extracted core) read as follows.
 
 The noise figure (noise bench, extracted core) went from 3.95 to 4.19 dB at
 slow_hot, and is 2.46 dB at slow_cold, 3.08 dB at tt and 2.04 dB at
-fast_cold. The runs that show the repair are
+fast_cold. The terminate bench rings at 1.4e-5 % at fast_cold and 2.1e-4 %
+at slow_cold. The runs that show the repair are
 ``signoff sim signoff/beglna.toml sparam --corner slow_cold`` and the same at
 fast_cold, where S22 over the seeds is closest to its limit.
 
@@ -120,7 +121,7 @@ mismatch draws.
 With every Q2 instance restored as drawn in a copy of the nominal sparam
 runs, the new match reads a worst S22 of -8.77 dB at slow_hot and -8.26 dB
 at slow_cold (against -10.43 and -9.72 dB as extracted), with S22's minimum
-0.6 GHz lower. With a seed spread near 1 dB, that would likely miss -8 dB at
-slow_cold. The sign-off
-rows are met as extracted, but the drawn core carries about 1.5 dB less S22
-margin at the slow corners until the extraction keeps the drawn instances.
+0.6 GHz lower. With a seed spread near 1 dB, S22 would likely miss -8 dB at
+slow_cold. The sign-off rows are met as extracted, but the drawn core carries
+about 1.5 dB less S22 margin at the slow corners until the extraction keeps
+the drawn instances.
