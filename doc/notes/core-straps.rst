@@ -53,8 +53,8 @@ interconnect table, times the squares, and vias are left out.
      - 1.88 pH
      - 0.09 ohm
 
-b1, e1 and c2 carry wire loads of 4, 3 and 4 fF in the core until they are
-extracted. The pins of the core keep their names, so the benches that probe
+On the schematic, b1, e1 and c2 carried wire loads of 4, 3 and 4 fF until
+the core was drawn; the extracted netlist now carries their capacitance. The pins of the core keep their names, so the benches that probe
 b1, e1 and c2 read the device terminals.
 
 With the straps in, S22 at slow_cold and slow_hot peaked at 32 GHz (-8.23
@@ -88,3 +88,42 @@ straps and the new match.
 
 The run that shows the gain is ``signoff sim signoff/beglna.toml sparam
 --corner slow_hot --samples 0``.
+
+Sized from the drawn core
+-------------------------
+
+The drawn core put the eight Q1 and Q2 instances in a 75 um row, so the
+estimates above were short (the review of the changed plan, case C4). Each
+strap now follows the strap table at the top of the layout script. A bus
+that feeds equal taps counts as each segment's length times the square of
+its share of the current, which gives 17.05 um for a 38.5 um bus with four
+taps. The sheet resistances are the kit's extraction values: Metal1 110,
+Metal2 to Metal5 88 and TopMetal1 18 mohm/sq. The via stack of each Cb2 half
+is counted as one 5 um path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Drawn path
+     - L
+     - R
+   * - b1
+     - 4.8 um exit, 17.05 um bus each side, base fingers
+     - 6.4 pH
+     - 0.64 ohm
+   * - e1
+     - eight 8.49 um Metal3 bars, then the 15 pH access
+     - 0.5 pH
+     - 0.03 ohm
+   * - gb2
+     - per half 4.13 um base bus, 11.8 um TopMetal1, Metal5 and via stack
+     - 3.7 pH
+     - 0.22 ohm
+   * - c2
+     - collector strips, 17.05 um plate each side, 15.2 um Metal3 exit
+     - 11.3 pH
+     - 0.83 ohm
+
+With these straps the extracted core moved the match, and it was centred
+again (the note on the match on the extracted core).
