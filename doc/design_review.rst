@@ -258,7 +258,13 @@ and the enable order of the new collector clamps.
 5 Status
 ========
 
-Every covering row above was met in the schematic sign-off run of this
-version (`signoff run signoff/beglna.toml`), whose figures are in the
-results table of the README. None has yet been run on an extracted layout,
-because the core is not drawn yet.
+Every covering row above was met in `signoff run signoff/beglna.toml` on
+this version, with lna_core simulated from its extracted layout. The figures
+are in the results table of the README. Three cases keep an open item in
+signoff/pending. The Q2 base loop (R9, R10) keeps K at 2.29 or more up to
+200 GHz, but the resistance into c2 is 1.24 ohm at fast_cold (c2_port,
+extracted core), short of the few ohms that the fix aimed at. The match over
+mismatch (R14) is met as extracted, but the extraction merges Q2's eight
+instances into two devices, and a copy of the runs with Q2 as drawn shows
+about 1.5 dB less S22 margin at the slow corners. The crossing runs of
+`make crossings` are kept in runs/crossings.txt.

@@ -20,34 +20,41 @@ lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generato
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/beglna.toml` on the schematic (lna_core simulated from its SPICE netlist, no layout extracted yet), with the kit's models at the four corners of section 4. The worst corner is named. No figure here comes from an extracted layout or from the model, which are not built yet.
+The figures below come from `signoff run signoff/beglna.toml` on this version, with lna_core simulated from its extracted layout (Magic, capacitance only) and the strap elements of ip/beglna.spice, at the four corners of the kit's models. The worst corner or mismatch sample is named. The model is not built yet, so no figure comes from it.
 
-| Row | Limit | Worst (schematic) | Corner |
-|-----|-------|-------------------|--------|
-| Gain of a 30 GHz tone 100 ns after enable, tt | at least 11 dB | 16.5 dB | tt |
-| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 13.6 dB | slow_hot |
-| S21 at 30 GHz | at least 11 dB | 13.8 dB | slow_hot |
-| S11, 28 to 32 GHz | at most -8 dB | -9.8 dB | slow_hot |
-| S22, 28 to 32 GHz | at most -8 dB | -9.1 dB | slow_cold |
-| Rollett K, 0.1 to 60 GHz | above 1 | 2.23 | slow_cold |
-| Determinant magnitude, 0.1 to 60 GHz | below 1 | 0.994 | fast_cold |
-| Edwards-Sinsky mu, 0.1 to 60 GHz | at least 1 | 1.00 | fast_cold |
-| Noise figure at 30 GHz, .noise | at most 5.5 dB | 3.99 dB | slow_hot |
-| Wake-up, enable to collector current within 1% | at most 100 ns | 48.5 ns | fast_cold |
-| Disabled supply-pin current at 85 C | at most 5 uA | 1.2 nA | fast_cold |
-| Power, tt | at most 20 mW | 11.7 mW | tt |
-| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.259 V | slow_hot |
-| Largest cascode Vce on the enable edges at 2.4 V | at most 1.3 V | 1.278 V | slow_hot |
-| Reference pin below VDD at 2.0 V | at least 0.15 V | 0.289 V | slow_cold |
+| Row | Limit | Worst (extracted core) | Where |
+|-----|-------|------------------------|-------|
+| Gain of a 30 GHz tone 100 ns after enable, tt | at least 11 dB | 14.9 dB | tt |
+| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 12.1 dB | slow_hot |
+| S21 at 30 GHz | at least 11 dB | 12.3 dB | slow_hot |
+| S11, 28 to 32 GHz | at most -8 dB | -10.7 dB | slow_hot |
+| S22, 28 to 32 GHz | at most -8 dB | -9.7 dB | slow_cold |
+| Rollett K, 0.1 to 60 GHz | above 1 | 2.44 | fast_cold |
+| Determinant magnitude, 0.1 to 60 GHz | below 1 | 0.992 | fast_cold |
+| Edwards-Sinsky mu, 0.1 to 60 GHz | at least 1 | 1.000003 (at 0.1 GHz, behind the DC blocks) | fast_cold |
+| Rollett K, 0.1 to 200 GHz | at least 1 | 2.29 | fast_cold |
+| Edwards-Sinsky mu, 0.1 to 200 GHz | at least 1 | 1.000003 (at 0.1 GHz) | fast_cold |
+| Noise figure at 30 GHz, .noise | at most 5.5 dB | 4.19 dB | slow_hot |
+| Wake-up, enable to collector current within 1% | at most 100 ns | 68.8 ns | slow_hot |
+| Disabled supply-pin current at 85 C | at most 5 uA | 1.3 nA | fast_cold |
+| Power, tt | at most 20 mW | 12.0 mW | tt |
+| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.260 V | slow_hot |
+| Largest Vce of any npn13G2 at 2.4 V | at most 1.3 V | 1.260 V | slow_hot |
+| Largest Vce of Q1, Q2 and the helper on the enable edges at 2.4 V | at most 1.3 V | 1.281 V | slow_hot |
+| Reference pin below VDD at 2.0 V | at least 0.15 V | 0.254 V | slow_cold |
 | Ringing after enable, either port open or shorted | at most 1% | 0.0002% | slow_hot |
-| Collector-current overshoot on a 10% reference step | at most 10% | 0.54% | fast_cold |
-| S21 over 20 mirror-mismatch seeds, tt | at least 11 dB | 16.2 dB | tt, seed 1 |
-| Power over 20 mirror-mismatch seeds, tt | at most 20 mW | 14.2 mW | tt, seed 8 |
-| Noise figure, stretch, tt | at most 4 dB | 2.97 dB | tt |
-| Input IP3, stretch, tt | at least -8 dBm | -3.4 dBm | tt |
+| Collector-current overshoot on a 10% reference step | at most 10% | 0.008% | fast_cold |
+| S21 over 20 mismatch seeds, tt | at least 11 dB | 14.6 dB | tt, sample 16 |
+| Power over 20 mismatch seeds, tt | at most 20 mW | 14.2 mW | tt, sample 15 |
+| S11 over 20 mismatch seeds at each corner | at most -8 dB | -9.8 dB | slow_hot, sample 3 |
+| S22 over 20 mismatch seeds at each corner | at most -8 dB | -8.7 dB | slow_cold, sample 11 |
+| Noise figure, stretch, tt | at most 4 dB | 3.08 dB | tt |
+| Input IP3, stretch, tt | at least -8 dBm | -2.6 dBm | tt |
 | Model gain against the transistors | within 0.5 dB | not measured | |
 
-The rows that the specification holds on extracted transistors are met on the schematic only, and the model's row is not measured. Both stand in signoff/pending, which CI prints.
+The drawn core alone is signed off by `signoff run signoff/lna_core.toml`: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.259 V (slow_hot) on its extracted netlist. Two planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, and a Via1 left out of Qref's collector fails LVS.
+
+Three items stand open in signoff/pending, which CI prints. The model and its row are not built. The extraction merges Q2's eight drawn instances into two devices, which overstates the S22 margin at the slow corners by about 1.5 dB (a copy of the runs with Q2 as drawn read -8.26 dB nominal at slow_cold). The resistance into Q2's collector keeps only 1.24 ohm at fast_cold from 40 to 200 GHz, although K stays above 2.29 up to 200 GHz.
 
 ## 2 Ports
 
