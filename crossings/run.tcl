@@ -8,6 +8,9 @@ set corners {slow_cold_high fast_hot_low passive_slow_hbt_fast passive_fast_hbt_
 set benches {bias off noise sparam sparam_wide c2_port step wake terminate}
 set record  runs/crossings.txt
 
+# stretch rows of the locked limits, printed here but gating nothing
+set stretch {nf_stretch iip3}
+
 # a shorter list of benches may be given on the command line
 if {$argc > 0} { set benches $argv }
 
@@ -35,6 +38,14 @@ puts $out ""
 puts $out "exit status of signoff sim: $status"
 close $out
 
-set misses [regexp -all -line {^row .*, (missed|not measured)} $output]
-puts "runs/crossings.txt: $misses rows missed or not measured, signoff sim exit $status"
+set misses  0
+set printed 0
+foreach {line row} [regexp -all -inline -line {^row ([a-z0-9_]+), (?:missed|not measured).*$} $output] {
+    if {$row in $stretch} { incr printed } else { incr misses }
+}
+set summary "$misses binding rows missed or not measured, $printed stretch rows missed, signoff sim exit $status"
+set out [open $record a]
+puts $out $summary
+close $out
+puts "runs/crossings.txt: $summary"
 exit [expr {$status != 0 || $misses > 0}]

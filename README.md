@@ -56,6 +56,8 @@ The drawn core alone is signed off by `signoff run signoff/lna_core.toml`: zero 
 
 Three items stand open in signoff/pending, which CI prints. The model and its row are not built. The extraction merges Q2's eight drawn instances into two devices, which overstates the S22 margin at the slow corners by about 1.5 dB (a copy of the runs with Q2 as drawn read -8.26 dB nominal at slow_cold). The resistance into Q2's collector keeps only 1.24 ohm at fast_cold from 40 to 200 GHz, although K stays above 2.29 up to 200 GHz.
 
+`make crossings` ran the shortest benches (bias, off, noise, sparam, sparam_wide, c2_port, step, wake, terminate) on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.6 dB and a noise figure of 4.41 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 1.16 ohm with slow passives and fast transistors.
+
 ## 2 Ports
 
 The subcircuit beglna in ip/beglna.spice has these ports, in this order.
