@@ -38,8 +38,9 @@ XRb2b vb2 b2b vss  rsil w=2u l=1.5u
 
 * Cb2, 0.35 pF in two halves, each drawn against its Q2 base with its bottom
 * plate on a via stack to the ground plane. Their loop is the gb2 strap in
-* beglna, estimated at 2.35 pH. With 15 pH there the output resistance went
-* negative near 100 GHz and K fell to -0.35 at 134 GHz (fast_cold).
+* beglna, 3.7 pH from the drawn lengths. With 15 pH there the output
+* resistance went negative near 100 GHz and K fell to -0.35 at 134 GHz
+* (fast_cold, schematic).
 XCb2a vb2 gb2 cap_cmim w=10.8u l=10.8u
 XCb2b vb2 gb2 cap_cmim w=10.8u l=10.8u
 
