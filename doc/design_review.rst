@@ -148,14 +148,16 @@ case with its fix and the row or run that now covers it.
        against each group of Q2 bases with its plate on a via stack, and
        the loop is modelled from the drawn lengths outside the core.
      - the project's rows k_wide and mu_wide (sparam_wide, 0.1 to 200 GHz)
-       at every corner; c2_port r_c2_min_ohm
+       at every corner; c2_port r_c2_min_ohm, which no row gates (run
+       with signoff sim and by make crossings, open in signoff/pending)
    * - R10
      - The Q2 base loop kept only 0.9 ohm into c2 at fast_cold, and the
        drawn strap of the loop would be extracted as nothing.
      - serious
      - The loop's strap and via stack stand in ip/beglna.spice as the
        gb2 strap elements, sized from the layout script's strap table.
-     - c2_port r_c2_min_ohm at fast_cold and at the crossings; terminate
+     - c2_port r_c2_min_ohm at fast_cold and at the crossings (no row,
+       open in signoff/pending); terminate
        and k_wide at fast_cold on the extracted core
    * - R11
      - Straps in Q1's emitter and base were neither drawn nor extracted,
