@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches run at the typical corner by the main job
 BENCHES := bias wake off step sparam noise amplify terminate
 
-.PHONY: all deps gds png typical test pytest signoff pending iip3 crossings clean
+.PHONY: all deps gds png typical test pytest asdrawn signoff pending iip3 crossings clean
 
 all: deps typical
 
@@ -64,10 +64,15 @@ typical: gds
 # Tests and sign-off
 # ==============================================================================
 
-test: deps gds pytest signoff pending
+test: deps gds pytest asdrawn signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the S-parameter rows on the extracted core with Q2 split back into the
+# eight instances drawn, while the extraction merges them
+asdrawn: gds
+	tclsh asdrawn/run.tcl
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

@@ -125,3 +125,56 @@ at slow_cold (against -10.43 and -9.72 dB as extracted), with S22's minimum
 slow_cold. The sign-off rows are met as extracted, but the drawn core carries
 about 1.5 dB less S22 margin at the slow corners until the extraction keeps
 the drawn instances.
+
+5 Output match centred for both forms
+=====================================
+
+make asdrawn now runs the sparam rows on a copy of the extracted netlist in
+which asdrawn/split_q2.tcl splits Q2 back into the eight instances drawn. On
+the match of section 3 it read S22 over the seeds of -7.92 dB at slow_cold
+(sample 16), against -8 dB, while the sign-off form read -8.71 dB. The form
+that is drawn resonates lower, and fast_cold, which resonates highest, moves
+the other way, so Lo alone trades one corner for the other.
+
+Each change below was run as `signoff sim asdrawn/asdrawn.toml sparam` and
+`signoff sim signoff/beglna.toml sparam` at the four corners with the 20
+seeds. The figures are the worst seed of S22 and the lowest seed of S21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lo, Cout, Ro length
+     - S22, Q2 as drawn
+     - S22, as extracted
+     - S21, Q2 as drawn
+   * - 196 pH, 9.4 um, 2.35 um
+     - -7.92 dB slow_cold
+     - -8.71 dB slow_cold
+     - 11.50 dB slow_hot
+   * - 192 pH, 9.4 um, 2.35 um
+     - -8.48 dB slow_cold
+     - -8.14 dB fast_cold
+     - 11.49 dB
+   * - 188 pH, 9.4 um, 2.35 um
+     - -9.12 dB slow_cold
+     - -7.51 dB fast_cold
+     - 11.48 dB
+   * - 192 pH, 9.8 um, 2.35 um
+     - -8.22 dB slow_cold
+     - -8.52 dB fast_cold
+     - 11.46 dB
+   * - 192 pH, 9.6 um, 2.35 um
+     - -8.35 dB slow_cold
+     - -8.35 dB fast_cold
+     - 11.48 dB
+   * - 192 pH, 9.6 um, 2.2 um
+     - -8.52 dB slow_cold
+     - -8.52 dB fast_cold
+     - 11.40 dB
+
+The last line is kept: Lo 192 pH, Cout 9.6 um and Ro 2.2 um (about 325 ohm),
+with 0.52 dB of S22 over the seeds in both forms at the cost of 0.1 dB of
+S21. The nominal runs of sparam, sparam_wide, noise, amplify and terminate on
+the extracted core at the four corners hold every row (S21 12.15 dB and S11
+-10.69 dB at slow_hot, S22 -10.18 dB at fast_cold, K 2.28 to 200 GHz, noise
+figure 4.19 dB at slow_hot).
