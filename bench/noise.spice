@@ -1,6 +1,6 @@
-beglna noise: noise figure at 30 GHz from .noise
+beglna noise: noise figure from 26 to 34 GHz from .noise
 * ------------------------------------------------------------------------------
-* noise.spice   noise figure at 30 GHz, 50 ohm source and load
+* noise.spice   noise figure, 26 to 34 GHz, 50 ohm source and load
 * ------------------------------------------------------------------------------
 
 .include ../ip/beglna.spice
@@ -21,12 +21,24 @@ Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
 op
-noise v(rfout) Vsrc lin 1 30G 30G
+noise v(rfout) Vsrc lin 17 26G 34G
 setplot noise1
 let t0 = 290
 let kb = 1.380649e-23
 let f  = 1 + inoise_spectrum^2 / (4*kb*t0*50)
-let nf_db = 10*log10(f)
+let nf = 10*log10(f)
+
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf
+
+* the ninth of 17 points is 30 GHz
+let f30 = frequency[8]
+if abs(f30 - 30e9) > 1
+  echo "Error: the noise sweep misses 30 GHz"
+  quit 1
+end
+let nf_db = nf[8]
 echo "nf_db = $&nf_db"
 .endc
 .end
