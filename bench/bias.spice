@@ -30,12 +30,12 @@ op
 * Operating point
 * ==============================================================================
 
-let vbe1     = v(xdut.b1) - v(xdut.e1)
-let vce1     = v(xdut.xcore.c1) - v(xdut.e1)
-let vce2     = v(xdut.c2) - v(xdut.xcore.c1)
-let vce_ref  = v(xdut.xcore.cref)
+let vbe1     = v(xdut.xamp.b1) - v(xdut.xamp.e1)
+let vce1     = v(xdut.xamp.xcore.c1) - v(xdut.xamp.e1)
+let vce2     = v(xdut.xamp.c2) - v(xdut.xamp.xcore.c1)
+let vce_ref  = v(xdut.xamp.xcore.cref)
 let iref_pin = i(v.xbias.vref)
-let ic1      = i(l.xdut.xae1.l1) - i(l.xdut.xab1.l1)
+let ic1      = i(l.xdut.xamp.xae1.l1) - i(l.xdut.xamp.xab1.l1)
 let vce_max  = vce1
 if vce2 > vce1
   let vce_max = vce2
@@ -43,9 +43,9 @@ end
 let mirror_ratio    = ic1 / iref_pin
 
 * every npn13G2 of the macro; the Q1 and Q2 instances share their nodes
-let vce_qh  = v(xdut.xcore.hc) - v(xdut.xcore.hel)
-let vce_qd1 = v(xdut.xcore.dd1) - v(xdut.xcore.dd2)
-let vce_qd2 = v(xdut.xcore.dd2)
+let vce_qh  = v(xdut.xamp.xcore.hc) - v(xdut.xamp.xcore.hel)
+let vce_qd1 = v(xdut.xamp.xcore.dd1) - v(xdut.xamp.xcore.dd2)
+let vce_qd2 = v(xdut.xamp.xcore.dd2)
 let vce_hbt = vce_max
 if vce_ref > vce_hbt
   let vce_hbt = vce_ref

@@ -10,32 +10,11 @@ beglna c2_port: resistance into c2 with the output match replaced by a port
 * Macro without its output match
 * ==============================================================================
 
-* The input match, straps and supply are copied from beglna and must follow
-* it. Port 2 sits outside c2's access, where the output line starts.
+* Port 2 sits outside c2's access, where the output line starts. The supply
+* network is beglna's.
 .subckt core_port rfin tc2 vdd vss iref en
-Xpadi  rfin  pi1   vss pad
-Xtli1  pi1   ti1   vss swcpw len=100u
-XCin   ti1   na    cap_cmim w=29u l=29u
-XLp    na    nb    vss coil ind=150p cp=8f
-XLs    na    ls1   vss coil ind=6p cp=3f
-Xtli2  ls1   ti2   vss swcpw len=30u
-Xab1   ti2   b1a   access
-XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
-XRdb   nb    ndb   vss rppd w=4u l=0.4u
-XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
-
-Xsb1x  b1a   nb1x  strap len=4.8u   wid=4u   rsh=0.110
-Xsb1b  nb1x  nb1f  strap len=17.05u wid=1.9u rsh=0.110 paths=2
-Xsb1f  nb1f  b1    strap len=2.44u  wid=2.4u rsh=0.110 paths=8
-Xse1   e1    e1a   strap len=8.49u  wid=3.7u paths=8
-Xae1   e1a   vss   access
-Xagb2b gb2   ngb2  strap len=4.13u  wid=1.44u rsh=0.110 paths=2
-Xagb2t ngb2  vss   strap len=11.8u  wid=1.72u rsh=0.018 paths=2
-Xsc2s  c2    nc2p  strap len=3.22u  wid=3.7u paths=8
-Xsc2p  nc2p  nc2x  strap len=17.05u wid=2.2u paths=2
-Xsc2x  nc2x  c2a   strap len=15.2u  wid=2.8u
-Xcore  b1    e1    c2   gb2  nb  nvdd vss iref en lna_core
-Xac2   c2a   tc2   access
+Xin    rfin  ti2   nb    vss  match_in
+Xamp   ti2   tc2   nb    nvdd vss  iref en stage
 
 Xtvdd  vdd   nvdd  vss swcpw len=100u z0=30
 XCdd   nvdd  vss   cap_cmim w=36.5u l=36.5u

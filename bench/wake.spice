@@ -19,18 +19,18 @@ Rout  rfout 0    50
 Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
-save v(en) v(xdut.e1) v(xdut.xcore.c1) v(xdut.c2) v(xpkg.src)
-save v(xdut.xcore.hc) v(xdut.xcore.hel) v(xdut.xcore.htop)
-save i(l.xdut.xlo.l1) i(l.xdut.xae1.l1) i(l.xdut.xab1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
+save v(en) v(xdut.xamp.e1) v(xdut.xamp.xcore.c1) v(xdut.xamp.c2) v(xpkg.src)
+save v(xdut.xamp.xcore.hc) v(xdut.xamp.xcore.hel) v(xdut.xamp.xcore.htop)
+save i(l.xdut.xout.xlo.l1) i(l.xdut.xamp.xae1.l1) i(l.xdut.xamp.xab1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
 tran 20p 260n 0 20p
 
 * ==============================================================================
 * Cascode
 * ==============================================================================
 
-let ic1  = i(l.xdut.xae1.l1) - i(l.xdut.xab1.l1)
-let vce1 = v(xdut.xcore.c1) - v(xdut.e1)
-let vce2 = v(xdut.c2) - v(xdut.xcore.c1)
+let ic1  = i(l.xdut.xamp.xae1.l1) - i(l.xdut.xamp.xab1.l1)
+let vce1 = v(xdut.xamp.xcore.c1) - v(xdut.xamp.e1)
+let vce2 = v(xdut.xamp.c2) - v(xdut.xamp.xcore.c1)
 
 * ==============================================================================
 * Beta helper
@@ -38,12 +38,12 @@ let vce2 = v(xdut.c2) - v(xdut.xcore.c1)
 
 * The drop across Rhc gates the helper. It carries Chc's charge as well as
 * Qh's collector current, so it conducts whenever Qh does, and longer.
-let vceh = v(xdut.xcore.hc) - v(xdut.xcore.hel)
-let vrhc = v(xdut.xcore.htop) - v(xdut.xcore.hc)
+let vceh = v(xdut.xamp.xcore.hc) - v(xdut.xamp.xcore.hel)
+let vrhc = v(xdut.xamp.xcore.htop) - v(xdut.xamp.xcore.hc)
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) i(l.xdut.xlo.l1) ic1 vce1 vce2 vceh vrhc
+wrdata wake.txt v(en) i(l.xdut.xout.xlo.l1) ic1 vce1 vce2 vceh vrhc
 
 * ==============================================================================
 * Power, enabled

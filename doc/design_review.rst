@@ -154,7 +154,7 @@ case with its fix and the row or run that now covers it.
      - The Q2 base loop kept only 0.9 ohm into c2 at fast_cold, and the
        drawn strap of the loop would be extracted as nothing.
      - serious
-     - The loop's strap and via stack stand in ip/beglna.spice as the
+     - The loop's strap and via stack stand in ip/stage.spice as the
        gb2 strap elements, sized from the layout script's strap table.
      - c2_port r_c2_min_ohm at fast_cold and at the crossings (no row,
        open in signoff/pending); terminate

@@ -24,5 +24,5 @@ def test_c2_port_follows_the_macro():
     macro = set(subcircuit("ip/beglna.spice", "beglna"))
     copied = [line for line in subcircuit("bench/c2_port.spice", "core_port")
               if not line.startswith("Lfeed")]
-    assert len(copied) > 15
+    assert len(copied) >= 6
     assert [line for line in copied if line not in macro] == []

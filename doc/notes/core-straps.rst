@@ -14,7 +14,7 @@ no strap either, only the planned 15 pH access at each pin.
 Fix
 ---
 
-Each strap is an inductance and a Rparasitic in ip/beglna.spice, in series
+Each strap is an inductance and a Rparasitic in ip/stage.spice, in series
 with its pin, so it stays when the core is extracted. The lengths are
 estimates for the drawn core of the plan (Q1 halves either side of Qref, Q2
 above Q1, Cb2 halves at the Q2 bases) and will be replaced by the drawn

@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------------------
+* match_in.spice   input match from the RF pad to the stage
+* ------------------------------------------------------------------------------
+
+.subckt match_in rfin out nb vss
+
+* The match values were sized from the impedance into b1 (16.4 - j39 ohm at
+* 30 GHz at tt) and then refined by simulation over the four corners, last
+* on the extracted core, whose wiring capacitance on b1 pulled S11's minimum
+* down to 24 to 27 GHz.
+
+Xpadi  rfin  pi1   vss pad
+Xtli1  pi1   ti1   vss swcpw len=100u
+
+* 1.26 pF, DC block and part of the high-pass L match; raised from 0.93 pF
+* with Ls and Lp to bring S11's minimum back up towards 30 GHz
+XCin   ti1   na    cap_cmim w=29u l=29u
+
+* shunt coil, lifts the base resistance to 50 ohm with Ls. 150 pH rather
+* than 164 pH costs about 0.2 dB of noise figure at slow_hot, but holds S11
+* over the mismatch seeds at slow_hot.
+XLp    na    nb    vss coil ind=150p cp=8f
+
+* series coil, leaves the base just capacitive for Lp to tune out. The
+* access and the drawn b1 straps already carry about 21 pH, so 6 pH is left.
+XLs    na    ls1   vss coil ind=6p cp=3f
+Xtli2  ls1   out   vss swcpw len=30u
+
+* cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
+* resonance of Lp with Cb1 near 9 GHz
+XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
+XRdb   nb    ndb   vss rppd w=4u l=0.4u
+XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
+.ends match_in

@@ -14,13 +14,13 @@ Every interconnect is a slow-wave coplanar waveguide with floating shield strips
                                     └ e1, gb2 ─ straps ─ ground plane
 ```
 
-lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generators and npn13G2 cells, and every bench simulates its extracted netlist (capacitance only). Magic extracts no inductance, so each strap inside the core (b1, e1, c2 and Cb2's loop to gb2) stands outside it in ip/beglna.spice, sized from the drawn lengths at 0.47 pH/um. The core measures 436 x 58 um (25,402 um2 from the sign-off's area figure).
+lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generators and npn13G2 cells, and every bench simulates its extracted netlist (capacitance only). Magic extracts no inductance, so each strap inside the core (b1, e1, c2 and Cb2's loop to gb2) stands outside it in ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. The core measures 436 x 58 um (25,402 um2 from the sign-off's area figure).
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/beglna.toml` on this version, with lna_core simulated from its extracted layout (Magic, capacitance only) and the strap elements of ip/beglna.spice, at the four corners of the kit's models. The worst corner or mismatch sample is named. The model is not built yet, so no figure comes from it.
+The figures below come from `signoff run signoff/beglna.toml` on this version, with lna_core simulated from its extracted layout (Magic, capacitance only) and the strap elements of ip/stage.spice, at the four corners of the kit's models. The worst corner or mismatch sample is named. The model is not built yet, so no figure comes from it.
 
 | Row | Limit | Worst (extracted core) | Where |
 |-----|-------|------------------------|-------|
