@@ -18,7 +18,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches run at the typical corner by the main job
 BENCHES := bias wake off step sparam noise amplify terminate
 
-.PHONY: all deps gds png typical test pytest asdrawn signoff pending iip3 crossings clean
+# SystemVerilog model and its benches
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+MODEL_BUILD  := build/model
+MODEL_CASE   := tests/cases/model_params_tt.txt
+MODEL_PARAMS ?= $(MODEL_CASE)
+
+.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings clean
 
 all: deps typical
 
@@ -64,10 +71,22 @@ typical: gds
 # Tests and sign-off
 # ==============================================================================
 
-test: deps gds pytest asdrawn signoff pending
+test: deps gds pytest model-test asdrawn signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Any compiler message fails the build, warnings included.
+$(MODEL_BUILD)/%.vvp: model/%.sv model/beglna.sv
+	@mkdir -p $(MODEL_BUILD)
+	@messages=$$($(IVERILOG) -g2012 -Wall -o $@ model/beglna.sv $< 2>&1); status=$$?; \
+	    test -z "$$messages" || { echo "$$messages"; rm -f $@; exit 1; }; exit $$status
+
+model-test: $(MODEL_BUILD)/tb_beglna.vvp
+	@$(VVP) -n $< +params=$(MODEL_CASE) > $(MODEL_BUILD)/tb_beglna.log 2>&1; status=$$?; \
+	    cat $(MODEL_BUILD)/tb_beglna.log; \
+	    test $$status -eq 0 && grep -qx PASS $(MODEL_BUILD)/tb_beglna.log \
+	        && ! grep -q '^FAIL' $(MODEL_BUILD)/tb_beglna.log
 
 # the S-parameter rows on the extracted core with Q2 split back into the
 # eight instances drawn, while the extraction merges them
@@ -93,6 +112,22 @@ iip3: deps gds
 	@mkdir -p runs
 	@echo "# runs/iip3.txt, written by make iip3: two-tone schematic run at tt" > runs/iip3.txt
 	@$(SIGNOFF) sim $(CONFIG) iip3 --corner tt >> runs/iip3.txt; status=$$?; cat runs/iip3.txt; exit $$status
+
+# compression and two-tone IIP3 of the model from one parameter file, kept in
+# runs/ whether it passes or not
+linearity:
+	@mkdir -p runs $(MODEL_BUILD)
+	@record=runs/model_linearity.txt; \
+	    echo "# runs/model_linearity.txt, written by make linearity: figures of the SystemVerilog model" > $$record; \
+	    echo "# command: make linearity MODEL_PARAMS=$(MODEL_PARAMS)" >> $$record; \
+	    echo "# runs: $(VVP) -n $(MODEL_BUILD)/tb_linearity.vvp +params=$(MODEL_PARAMS)" >> $$record; \
+	    messages=$$($(IVERILOG) -g2012 -Wall -o $(MODEL_BUILD)/tb_linearity.vvp model/beglna.sv model/tb_linearity.sv 2>&1); \
+	    status=$$?; test -z "$$messages" || { echo "$$messages" >> $$record; status=1; }; \
+	    if [ $$status -eq 0 ]; then \
+	        $(VVP) -n $(MODEL_BUILD)/tb_linearity.vvp +params=$(MODEL_PARAMS) >> $$record 2>&1; status=$$?; \
+	        test $$status -eq 0 && grep -qx PASS $$record || status=1; \
+	    fi; \
+	    echo "# exit status $$status" >> $$record; cat $$record; exit $$status
 
 # shortest benches at the crossing corners outside the locked four, kept in runs/
 crossings: deps
