@@ -18,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # benches run at the typical corner by the main job
 BENCHES := bias wake off step sparam noise amplify terminate
 
-.PHONY: all deps gds png typical test pytest asdrawn signoff pending iip3 crossings clean
+.PHONY: all deps gds png typical test pytest asdrawn signoff pending iip3 crossings plots clean
 
 all: deps typical
 
@@ -97,6 +97,17 @@ iip3: deps gds
 # shortest benches at the crossing corners outside the locked four, kept in runs/
 crossings: deps
 	tclsh crossings/run.tcl
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+
+# plots and the characteristics table from a sign-off run's folder
+SPEC_RUN ?= build/signoff/beglna/spec
+
+plots: deps
+	$(PYTHON) doc/plots.py $(SPEC_RUN)
+	$(PYTHON) doc/characteristics.py $(SPEC_RUN)
 
 clean:
 	rm -rf build
