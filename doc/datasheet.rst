@@ -1,0 +1,388 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   beglna 30 GHz LNA macro datasheet
+.. ------------------------------------------------------------------------------
+
+================
+beglna datasheet
+================
+
+1 Design
+========
+
+beglna is a 30 GHz low-noise amplifier hard macro in IHP SG13G2 for the
+receive front end of a millimetre-wave radio. It takes a 50 ohm RF source and
+drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter
+stage under a common-base cascode gives the gain. A beta-helper current
+mirror sets the collector current from the chip's bias reference, and
+sg13_hv switches clamp both bases and open the reference input when the
+macro is disabled.
+
+The input is matched by a DC block (Cin), a shunt coil (Lp) whose cold end
+is shorted by a 2 pF cap_cmim (Cb1), and a series coil (Ls). The output is
+matched by a shunt coil to the supply (Lo), de-Q'd by an rppd (Ro) across
+it, and a series DC block (Cout). rppd and cap_cmim dampers on the cold end
+of Lp and on the local supply keep the macro stable at low frequencies. The
+signal path is shown below.
+
+::
+
+   RFIN ─pad─line─┤Cin├─A─Ls─line─ b1 ┐                 ┌ c2 ─line─ C ─┤Cout├─line─pad─ RFOUT
+                       │              │    lna_core     │           │
+                       Lp             │  Q1 CE, Q2 CB   │        Lo ║ Ro
+                       │              │  Cb2, Vb2 div.  │           │
+           mirror ─── B ═Cb1          │  mirror, helper │          VDD ═Cdd ─ damper
+                       └ damper       │  EN switches    │
+                                      └ e1, gb2 ─ straps ─ ground plane
+
+Every interconnect is a slow-wave coplanar waveguide with floating shield
+strips, and the coplanar ground plane is the circuit's ground (vss). Each
+line and coil is simulated as a lumped RLGC ladder with a Q of 10 at
+30 GHz, its loss taken from alpha = R/(2 Z0) as in the Low-Loss Single and
+Differential Semi-Coaxial Interconnects in Standard CMOS Process paper
+(Section III-A, Eq. (1), Fig. 4). The pads carry their capacitance and the
+device terminals their series access inductance, as in the de-embedded
+transistor test structure of the 65-nm CMOS millimeter-wave design paper
+(Section III-B, Fig. 14). Lines and pads are in every testbench.
+
+The core, lna_core, holds the cascode, the mirror, the Vb2 divider and the
+enable switches. It is drawn in Magic from the kit's device generators, and
+the testbenches simulate its extracted netlist (capacitance only). Magic extracts
+no inductance, so the straps inside the core are modelled outside it in
+ip/beglna.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
+lines and the remaining cap_cmim shorts stay outside the core as lumped
+models.
+
+2 Ports
+=======
+
+The subcircuit beglna in ip/beglna.spice has the following ports, in this
+order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Port
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - RF input from a 50 ohm source, DC blocked on chip
+   * - rfout
+     - output
+     - RF output into a 50 ohm load, DC blocked on chip
+   * - vdd
+     - supply
+     - 2.0 V to 2.4 V
+   * - vss
+     - ground
+     - coplanar ground plane, circuit reference and substrate
+   * - iref
+     - input
+     - bias reference, 300 uA sourced into the pin (section 9)
+   * - en
+     - input
+     - enable, active high, CMOS levels referred to VDD, gate load only
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage, vdd
+     - 2.0
+     - 2.2
+     - 2.4
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 300
+     -
+     - uA
+   * - Voltage across the reference source (VDD minus the iref pin)
+     - 0.15
+     -
+     -
+     - V
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+Every figure in this datasheet was simulated at the four corners below,
+which span the process, supply and temperature ranges. The resistor,
+capacitor and HBT corners follow the process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 12 14
+
+   * - Corner
+     - MOS process
+     - Resistor, capacitor, HBT
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 2.2 V
+     - 27 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 2.0 V
+     - 85 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 2.0 V
+     - -40 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 2.4 V
+     - -40 C
+
+Rows marked 2.4 V, 2.0 V or 85 C are run at each corner with that supply or
+temperature in place of the corner's own. The mismatch rows take 20 fixed
+seeds.
+
+4 Electrical characteristics
+============================
+
+The table below gives the rows of the specification and the project's own
+rows, with the typical (tt) figure, the worst figure over the corners
+and mismatch samples, and where the worst was found. The figures come from
+``signoff run signoff/beglna.toml`` on the circuit of commit 68ce645, with
+lna_core simulated from its extracted layout. This run is called the
+sign-off run below. Its verdict is OPEN, because the model and its row
+are not built yet. Every other row was met.
+
+.. include:: characteristics.rst
+
+Two stretch rows are set at the typical corner and gate nothing: a noise
+figure of 4 dB and an input IP3 of -8 dBm. The IP3 comes from a two-tone
+transient at 29.9 and 30.1 GHz with a coherent FFT.
+
+5 Power-down and wake-up
+========================
+
+EN high enables the macro. With EN low, sg13_hv NMOS switches clamp Q1's
+bias node, Vb2 and the beta helper's base and collector to vss, and sg13_hv
+PMOS switches open the reference input, the top of the Vb2 divider and the
+helper's collector feed. No resistive path from vdd remains, so the
+disabled supply current is MOS and junction leakage. In the sign-off run it
+is at most 1.3 nA at 85 C (fast_cold, extracted).
+
+The switches act in a fixed order. When EN rises, Vb2 comes up first and
+an rppd and cap_cmim delay holds Q1's bias release until it has. When EN
+falls, Q1's bias node is clamped before Vb2. Q2 therefore carries no
+current while its emitter is near vss, and the largest Vce of Q1, Q2 and
+the helper on either edge stays at or below 1.3 V at 2.4 V (the vce_peak
+row).
+
+Wake-up is the time from EN crossing VDD/2 to the last moment at which Q2's
+collector current leaves 1% of its final value, the mean of the 10 ns before
+EN falls. The testbench drives EN through 1 kohm with 100 ps edges, rising
+at 5 ns and falling at 205 ns. In the sign-off run the macro wakes in
+48.6 ns at tt and 68.8 ns at slow_hot, the slowest corner (extracted). The
+figure below shows Q2's collector current and EN at the four corners from
+the same run.
+
+.. image:: plot_wake.png
+   :alt: Q2 collector current and EN against time at the four corners
+
+The macro contains no synthesised logic. The only supply is 2.0 V to 2.4 V
+and the kit's standard cells are 1.2 V parts, so the enable path is an
+sg13_hv inverter chain inside lna_core. The OpenROAD flow, an Icarus reset
+test of logic and a logic fault therefore have nothing to act on.
+
+6 Stability
+===========
+
+Stability is held by Rollett K with the magnitude of the S-matrix
+determinant, and by the Edwards-Sinsky mu, from 0.1 to 60 GHz for the
+specification's rows and up to 200 GHz for the project's own. mu is printed
+beside K because K is numerically fragile where S12 is small. In the sign-off run K stays at 2.28 or more up to 200 GHz at
+all four corners (fast_cold the lowest, extracted). mu comes closest to 1 at
+the lowest frequencies, 1.000003 at 0.1 GHz and fast_cold, where the DC
+blocks make the macro nearly a pure reflection at both ports. The figure
+below shows both from 0.1 to 200 GHz.
+
+.. image:: plot_stability.png
+   :alt: Rollett K and Edwards-Sinsky mu from 0.1 to 200 GHz at the four corners
+
+The macro is stable with either port open or shorted. The terminate
+testbench runs four copies, each with one port open or shorted, kicks each
+with a zero-area doublet after the bias has settled, and takes the largest
+ringing of the supply-pin current, Q1's emitter current and Q2's collector
+current. The beta-helper loop is shown stable by a 10% step of the
+reference current. Both rows are in section 4.
+
+One margin stays open. The resistance into Q2's collector from 40 to
+200 GHz keeps only 1.24 ohm at fast_cold (c2_port testbench, run outside CI
+on the extracted core, recorded in signoff/pending), against a design goal
+of a few ohms. The K and mu rows above hold to 200 GHz with it.
+
+7 Noise
+=======
+
+The noise figure is taken from .noise with a noiseless 50 ohm source and
+load, to which the source's 4kT0R at 290 K is added. The row is read at
+30 GHz, and the testbench sweeps 26 to 34 GHz. In the sign-off run the noise
+figure at 30 GHz is 3.09 dB at tt and 4.19 dB at slow_hot, the worst corner
+(extracted). It rises towards the low end of the band, to 5.01 dB at 26 GHz
+at slow_hot. The figure below shows the sweep at the four corners.
+
+.. image:: plot_noise.png
+   :alt: Noise figure from 26 to 34 GHz at the four corners
+
+8 S-parameters
+==============
+
+S-parameters are simulated from 0.1 to 60 GHz with 50 ohm ports. In the
+sign-off run S21 at 30 GHz is 14.9 dB at tt and 12.2 dB at slow_hot, the
+worst corner, and S11 and S22 hold under -8 dB from 28 to 32 GHz at all
+four corners and over the 20 mismatch seeds (extracted). The figure below shows
+the four corners.
+
+.. image:: plot_sparam.png
+   :alt: S21, S11 and S22 from 0.1 to 60 GHz at the four corners
+
+The extraction merges Q2's eight drawn instances into two devices, which
+changes its substrate capacitance and mismatch draws. ``make asdrawn`` holds
+the S-parameter rows to a copy of the extracted netlist with Q2 split back
+as drawn. Over the 20 seeds it reads S22 of -8.52 dB at slow_cold and S21 of
+11.40 dB at slow_hot (extracted core with Q2 as drawn, as recorded in
+signoff/pending).
+
+9 Bias reference and supply
+===========================
+
+The reference must be 300 uA sourced into iref by a generator on the same
+supply, such as the chip's bias generator. Such a generator cannot drive the
+pin above VDD. A source that stays on while EN is low and can drive the pin
+more than a diode drop above VDD would push its current through the off
+reference switch and its well. The generator needs at least 0.15 V across
+it. The testbenches use a 1:1 sg13_hv PMOS mirror on the supply, which holds
+300 uA within 7% down to 0.15 V, and leave it running while EN is low. In
+the sign-off run the pin stays 0.254 V below VDD at 2.0 V and slow_cold, the
+least (extracted).
+
+The macro carries its own supply decoupling. A 100 um, 30 ohm line runs from
+the supply pad to a 2 pF cap_cmim, damped by 40 ohm in series with 8 pF
+against the package inductance. Every testbench feeds vdd through 1 nH and
+0.5 ohm of package, and the figures in this datasheet hold for that feed.
+No other package was simulated.
+
+The on-chip decoupling of the supply and of the bias node is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Element
+     - Value
+     - Purpose
+   * - Xtvdd
+     - S-CPW, 100 um, 30 ohm
+     - supply feed from the pad
+   * - Cdd
+     - cap_cmim, 2 pF
+     - local decoupling at the output coil's supply end
+   * - Rdd, Cddp
+     - rppd, 40 ohm, and cap_cmim, 8 pF
+     - damper against the package's 1 nH
+   * - Cb1, Rdb, Cdb
+     - 2 pF, and 43 ohm with 2 pF
+     - RF short at Lp's cold end and its damper near 9 GHz
+
+10 Model
+========
+
+model/beglna.sv is a timed real-number SystemVerilog model of the macro. Its
+ports are rfin and rfout (real), en, vdd (real) and idd (real, the supply
+current). It carries gain, noise figure, enable timing and disabled current.
+Its parameters are read from a file of ``name = value`` lines that the
+command testbench ``model`` writes at each corner from block simulations of
+the same run, and its gain comes from a cascade of the blocks' two-ports. The
+specification holds its gain to within 0.5 dB of the extracted transistors
+at each corner (model_gain). The model was not yet built for the sign-off
+run, so that row is not measured and no figure in this datasheet comes
+from the model.
+
+11 Layout
+=========
+
+lna_core is drawn by layout/lna_core.tcl and measures 436 x 58 um, 25,402 um2
+by the area figure of ``signoff run signoff/lna_core.toml`` on the same
+commit. That run passes DRC with zero errors and LVS with a match. The cascode is at the left. Its
+bottom row holds Q1's eight instances with Qref in the middle, each Q2
+instance sits straight above its Q1, and the two halves of Cb2 are on top.
+Every other device follows to the right in one bias row, with its cap_cmim
+over it.
+
+.. image:: lna_core_layout.png
+   :alt: lna_core as drawn
+
+The core's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 38 40
+
+   * - Pin
+     - Layer
+     - Place
+     - Connects in beglna to
+   * - b1
+     - Metal1
+     - bottom edge, centre of the cascode
+     - Q1 bases, from Ls through the b1 straps
+   * - e1
+     - Metal3
+     - bottom edge, under the Q1 row
+     - the ground plane through the e1 straps
+   * - c2
+     - Metal3
+     - top edge, centre of the cascode
+     - Lo, Ro and Cout through the c2 straps
+   * - gb2
+     - Metal1
+     - bar between the two Cb2 halves
+     - the ground plane through the gb2 straps
+   * - bias
+     - Metal4
+     - right edge
+     - Q1 bias node at Lp's cold end (Cb1)
+   * - vdd
+     - Metal4
+     - right edge
+     - local supply after the supply line
+   * - vss
+     - Metal4
+     - right edge
+     - ground plane
+   * - iref
+     - Metal4
+     - right edge
+     - iref port
+   * - en
+     - Metal4
+     - right edge
+     - en port
