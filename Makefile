@@ -25,7 +25,7 @@ MODEL_BUILD  := build/model
 MODEL_CASE   := tests/cases/model_params_tt.txt
 MODEL_PARAMS ?= $(MODEL_CASE)
 
-.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings clean
+.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings plots clean
 
 all: deps typical
 
@@ -132,6 +132,17 @@ linearity:
 # shortest benches at the crossing corners outside the locked four, kept in runs/
 crossings: deps
 	tclsh crossings/run.tcl
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+
+# plots and the characteristics table from a sign-off run's folder
+SPEC_RUN ?= build/signoff/beglna/spec
+
+plots: deps
+	$(PYTHON) doc/plots.py $(SPEC_RUN)
+	$(PYTHON) doc/characteristics.py $(SPEC_RUN)
 
 clean:
 	rm -rf build
