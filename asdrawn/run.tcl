@@ -3,7 +3,6 @@
 # run.tcl   S-parameter rows with Q2 as drawn
 # ------------------------------------------------------------------------------
 
-set corners {tt slow_hot slow_cold fast_cold}
 set record  build/asdrawn/asdrawn.txt
 
 proc run {args} {
@@ -24,13 +23,12 @@ puts [run signoff extract signoff/lna_core.toml lna_core]
 puts [run tclsh asdrawn/split_q2.tcl build/extracted/lna_core.spice build/asdrawn/lna_core.spice]
 
 # ==============================================================================
-# sparam at every corner, with the mismatch seeds
+# sparam rows at their own corners and seeds
 # ==============================================================================
 
 # The rows print "on the schematic" because the configuration has no layout
 # key; the netlist is the extracted one with Q2 split.
-set command [list signoff sim asdrawn/asdrawn.toml sparam --corner [join $corners ,] \
-                 -j 8 --out build/asdrawn/run]
+set command [list signoff sim asdrawn/asdrawn.toml sparam -j 8 --out build/asdrawn/run]
 set status [catch {exec {*}$command 2>@1} output]
 
 set out [open $record w]

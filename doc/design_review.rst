@@ -148,17 +148,18 @@ case with its fix and the row or run that now covers it.
        against each group of Q2 bases with its plate on a via stack, and
        the loop is modelled from the drawn lengths outside the core.
      - the project's rows k_wide and mu_wide (sparam_wide, 0.1 to 200 GHz)
-       at every corner; c2_port r_c2_min_ohm, which no row gates (run
-       with signoff sim and by make crossings, open in signoff/pending)
+       at every corner; the project's row c2_margin (c2_port
+       r_c2_min_ohm, at least 3 ohm at every corner)
    * - R10
      - The Q2 base loop kept only 0.9 ohm into c2 at fast_cold, and the
        drawn strap of the loop would be extracted as nothing.
      - serious
      - The loop's strap and via stack stand in ip/stage.spice as the
        gb2 strap elements, sized from the layout script's strap table.
-     - c2_port r_c2_min_ohm at fast_cold and at the crossings (no row,
-       open in signoff/pending); terminate
-       and k_wide at fast_cold on the extracted core
+       On the extracted core the margin fell to 1.24 ohm, and a series
+       rppd at c2 restores it (section 5).
+     - the project's row c2_margin at every corner, c2_port at the
+       crossings; terminate and k_wide at every corner
    * - R11
      - Straps in Q1's emitter and base were neither drawn nor extracted,
        about 0.2 dB of S21 for each pH of emitter.
@@ -257,7 +258,310 @@ thermal tail and the wake-up budget (about 50 ns by hand), the disabled
 leakage apart from C1, power at tt, the odd mode between the two Q2 groups,
 and the enable order of the new collector clamps.
 
-5 Status
+5 Review of the output stabilisation and block partition
+========================================================
+
+The change put before this review adds a series rppd, Rser, between the
+c2 straps and c2's access, outside the drawn core, with Lo and Ro re-tuned
+around it, and splits the macro's netlist into match_in, stage and
+match_out, whose two-ports at 30 GHz give the real-number model its gain. One
+reviewer was given only the specification and the changed plan, and worked
+the cases below by hand from the kit's model cards, the SG13G2 Process
+Specification and the SG13G2 Layout Rules, with no simulation.
+
+The series rppd Rser does what the change intends. Hand estimates from the
+kit's rppd figures put it between 2.68 and 3.13 ohm from -40 to 85 C over the
+bcs and wcs resistor corners. It barely moves with temperature because the
+contact ends (-950 ppm/K) outweigh the body (+170 ppm/K), and its lowest value
+is at bcs and 85 C, not cold. The resistance into c2 stays near 4 ohm at
+fast_cold and at the crossing of fast transistors with slow passives. The
+costs in gain, Vce, current density, self-heating and noise figure are
+negligible, and the damping below 10 GHz and at 60 GHz is about unchanged. Two
+faults must be fixed. First, Rser as sized (l = 0.4 um) is shorter than the
+kit's minimum rppd length of 0.50 um, so it cannot be drawn, and every figure
+in the changed plan belongs to a device that does not exist. Second, the
+planted Lo fault does not name its digit swap, and one of the three possible
+swaps (182 to 281 pH) costs only about 0.8 dB by hand. That leaves the model's
+gain above 11 dB at slow_hot, so the model-gain row would not fail. The minor
+findings concern figures that the plan does not show or cannot show. These
+are the binding as-extracted S21 over seeds, S22 and the c2 margin at the
+crossings, K and mu to 200 GHz after the change, and the bookkeeping of the
+block partition (mismatch draws, the stage's bias feed and device merging in
+the extraction).
+
+The cases worked through the changed plan are listed in the table below.
+Numbers marked (hand) are hand estimates from the plan's figures, the kit's
+model cards, the SG13G2 Process Specification and the SG13G2 Layout Rules. All
+other figures are the plan's own. A reference temperature of 27 C is assumed
+for the resistor temperature coefficients.
+
+.. list-table:: Cases worked through the output stabilisation and block partition
+   :header-rows: 1
+   :widths: 18 56 8 18
+
+   * - Case
+     - Finding
+     - Severity
+     - Run or row that shows it
+   * - Rser at res bcs and wcs over -40 to 85 C
+     - The body is 260 ohm/sq × 0.4/60 um = 1.73 ohm and the two ends are
+       2 × 35 ohm um/60 um = 1.17 ohm, 2.90 ohm at typical and 27 C (hand).
+       With 234 and 286 ohm/sq at bcs and wcs, TC1 of 170 ppm/K, TC2 of
+       0.4 ppm/K² and an end coefficient of -950 ppm/K, Rser spans 2.68 ohm
+       (bcs, 85 C) to 3.13 ohm (wcs, -40 C) (hand). At fast_cold (bcs, -40 C)
+       it is 2.79 ohm, and 1.24 + 2.79 = 4.03 ohm agrees with the plan's
+       4.12 ohm. At the crossing of fast transistors with wcs passives the sum
+       is 1.16 + 3.13 = 4.29 ohm (hand). The margin stays a few ohms. The
+       lowest Rser falls in the fast, hot, 2.0 V crossing, whose base
+       resistance into c2 the plan does not give.
+     - none
+     - ``c2_port`` at fast_cold, at fast transistors with wcs passives, and
+       at fast, hot, 2.0 V with bcs passives
+   * - Contact-end resistance of Rser
+     - The process specification (section 2.8) gives the rppd end resistance
+       as a target only, and the model card holds it fixed across the res
+       corners. The ends are 40% of Rser, and this part never moves in a
+       corner run. Each 10% error in the end resistance moves Rser by
+       0.12 ohm (hand). Even with the ends halved, fast_cold gives
+       1.24 + 1.55 + 0.62 = 3.4 ohm (hand).
+     - minor
+     - No run can show it. It must be stated as a caveat next to the c2
+       margin.
+   * - Rser drawn length against the layout rules
+     - SG13G2 Layout Rules, section 6.3, rule Rppd.e sets the minimum
+       SalBlock length at 0.50 um, and Rser is drawn at l = 0.4 um. Because
+       Rser sits outside the drawn core, no DRC run in the plan sees it. Two
+       legal sizes are w = 60 um, l = 0.5 um at 3.33 ohm typical (3.07 to
+       3.60 ohm over corners and temperature, 10.4 fF) and w = 75 um,
+       l = 0.5 um at 2.67 ohm typical (2.46 to 2.88 ohm, 13.0 fF) (hand).
+       Either one requires Lo to be checked again and the figure table in
+       section 3 of the changed plan to be run again.
+     - serious
+     - DRC of a drawn Rser. The plan's section 3 table rerun at the legal
+       size.
+   * - Rser layout parasitics
+     - Rser is a schematic element, so its 60 um wide heads and the fan-out
+       from the c2 straps are neither extracted nor given an estimated wire
+       load. Capacitance on the strap side acts like the extracted c2
+       capacitance that took the margin from 3.97 to 1.24 ohm. Each
+       100 um² of Metal1 over substrate adds 3.7 fF (37 aF/um², process
+       specification section 2.17). Rser must be placed inside lna_core so
+       that DRC, LVS and extraction cover it, or its wiring must be given an
+       estimated load.
+     - minor
+     - DRC and LVS of lna_core with Rser inside. ``c2_port`` on the
+       extracted netlist.
+   * - DC current density and self-heating in Rser
+     - 5 mA in 60 um is 0.083 mA/um, 7% of the 1.2 mA/um rppd rating for
+       11 years at 105 C (process specification, section 2.8). At 0.3 mA per
+       contact each end needs at least 17 contacts, and a 60 um head holds
+       about 170 at 0.34 um pitch. At 1 mA/um the Metal1 feed needs at least
+       5 um of width (section 2.15). The dissipation is
+       (5 mA)² × 2.9 ohm = 72.5 uW. With the model card's thermal
+       conductance (6 uW/K per um² of area and 2 uW/K per um of perimeter)
+       the rise is 0.1 to 0.2 K, which moves Rser by less than 0.2 mohm
+       (hand).
+     - none
+     - Layout check of the drawn Rser. No simulation row.
+   * - DC drop in Rser against the Vce rows and 2.0 V headroom
+     - The drop is 13.4 to 15.6 mV over corners (hand). It lowers Q2's Vce by
+       the same amount and leaves Q1's Vce unchanged, because Vb2 comes from
+       the divider. At 2.4 V it helps the 1.3 V row. At 2.0 V the two Vce
+       share about 1.95 V, and 15 mV is about 1.5% of Q2's share (hand).
+     - none
+     - Vce rows at 2.4 V at every corner. Operating point at slow_hot and at
+       the fast, hot, 2.0 V crossing.
+   * - Rser capacitance, re-tuned Lo and Ro, and S22 over mismatch
+     - The model card gives Rser 0.09 fF/um² over 75.6 um² and 0.025 fF/um
+       over 122.5 um, 9.9 fF in all, half at each end, which matches the
+       plan's 10 fF (hand). Ro (2 um × 3.0 um) spans 384 to 466 ohm over
+       corners and temperature (hand). Rser's own mismatch is about 3% of
+       its 1.7 ohm body, 0.05 ohm, so the S22 spread over seeds comes from
+       the mirror (hand). The worst as-extracted seed is -8.37 dB at
+       fast_cold, a reflection coefficient of 0.381 against the limit of
+       0.398. At the cap corners Cout's 38.2 ohm reactance at 30 GHz moves by
+       3.5 to 4.2 ohm, which moves the reflection by up to about 0.04 to
+       first order, twice the margin (hand). The plan gives S22 at slow_cold
+       and fast_cold only, and the crossings of passives against transistors
+       are not shown.
+     - minor
+     - S22 rows with seeds, as extracted, at fast transistors with wcs
+       passives and at slow transistors with bcs passives
+   * - Noise figure and input match after the re-tune
+     - Ro's noise current falls from 3.2% to 2.4% of Q1's collector shot
+       noise (2qIc at 5 mA). Rser's noise voltage across a loop of about
+       100 ohm adds 0.3% (hand). Both act behind the gain, well under
+       0.05 dB of noise figure. S11 moves only through the cascode's reverse
+       transmission.
+     - none
+     - Noise figure row (5.5 dB) and S11 row at every corner
+   * - S21 row at slow_hot with wcs passives
+     - At wcs and 85 C Rser is 3.03 ohm and Ro is 466 ohm (hand). The plan's
+       12.05 dB already includes both and is 1.05 dB above the limit. The
+       lowest seed fell by 0.21 dB (11.40 to 11.19 dB), twice the nominal
+       loss of 0.10 dB. It is given only for Q2 as drawn, while CI judges the
+       as-extracted netlist, so the binding figure is not shown and the
+       margin is 0.19 dB.
+     - minor
+     - S21 lowest seed, as extracted, at every corner and crossing
+   * - Device merging in the extracted core
+     - The kit's npn13G2 card scales cjcp as (Nx/4)^0.8 and rbx and rbi as
+       (4/Nx)^0.95. A merged Nx = 8 device has 7.9 fF of collector-substrate
+       capacitance against 10.5 fF for four Nx = 2 devices, and 7% more base
+       resistance (hand). The as-extracted netlist therefore holds about
+       5 fF less on c2 than the drawn layout, which is optimistic for the c2
+       margin. If the same merge joins Q1's eight instances, the result is
+       Nx = 16, outside the card's valid range of 1 to 10, with 7 fF less on
+       c1 (hand). Extraction must keep the drawn devices, so that one
+       netlist serves every figure.
+     - minor
+     - Device list of the extracted lna_core. ``c2_port`` and the seeded
+       S21 and S22 rows on the unmerged netlist.
+   * - Damping below 10 GHz and at 60 GHz
+     - Below 10 GHz Lo's reactance is at most 11.4 ohm, so Ro (325 or
+       430 ohm) across it changes the node by less than 0.1%, while Rser
+       adds 2.9 ohm in series with Lo. At 60 GHz Ro's conductance falls by
+       0.75 mS (3.08 to 2.33 mS). Rser in series with 27 to 50 fF on the
+       strap side acts as 0.30 to 1.03 mS of shunt conductance (hand). With
+       the output port open the node conductance changes by -12% to +8%.
+       With 50 ohm at the pad the load branch alone gives 17.5 mS, and the
+       change is a few percent (hand). This agrees with the plan's K minimum
+       rising from 2.48 to 2.68.
+     - none
+     - K and delta rows to 60 GHz. Output port open and shorted.
+   * - K and mu to 200 GHz with either port open or shorted
+     - After the change the plan gives K only to 60 GHz, with no mu and no
+       delta. K above 1 with delta below 1 in magnitude covers every passive
+       termination, open and short included, only when the two-port has no
+       internal unstable pole. An S-parameter sweep cannot show that.
+       ``c2_port`` is that internal check, but it runs with 50 ohm on the
+       input. Rser adds 2.7 to 3.1 ohm until its 5 fF end capacitance
+       bypasses it (80 ohm at 400 GHz) (hand).
+     - minor
+     - Project K and mu rows to 200 GHz at every corner. ``c2_port`` with
+       the input pad open and shorted. A transient kick with each port open
+       and shorted at fast_cold.
+   * - Frequency range of the c2 margin
+     - The resistance into c2 falls steadily to its minimum at 200 GHz, the
+       end of the sweep, while npn13G2 keeps power gain up to an fmax of
+       400 to 450 GHz (process specification, section 3.1). The quoted
+       4.12 ohm is the value at the sweep end, not a minimum.
+     - minor
+     - ``c2_port`` extended to 450 GHz, or a curve that turns up before
+       200 GHz
+   * - Slips that remove or spoil Rser
+     - The margin into c2 is a design goal and not a row, and K stays above
+       2.28 without Rser. If c2's access is wired to the strap node instead
+       of Rser's far end, the margin returns to 1.24 ohm and no row fails.
+       S21 even rises by about 0.1 dB. Swapped w and l (w = 0.4 um,
+       l = 60 um) give 38.6 kohm (hand), which saturates Q2 and is caught by
+       every S21 row.
+     - minor
+     - A project row on ``c2_port`` (for example at least 3 ohm from 40 to
+       200 GHz at every corner)
+   * - Independence of the cascaded model gain
+     - The cascade of match_in's ABCD, the stage's Y and match_out's ABCD
+       solves the same linear small-signal network as the macro's .sp run.
+       With a clean partition the two agree to numerical precision, so the
+       0.5 dB row checks the partition's bookkeeping rather than an
+       independent prediction. This meets the specification's wording.
+     - none
+     - Model agreement row at every corner
+   * - Couplings dropped by the partition
+     - At 30 GHz the 2 pF short on Lp's cold end is 2.65 ohm. A bias-pin path
+       of 50 ohm or more in parallel changes it by less than 0.14 ohm, under
+       0.5% of Lp's 28.3 ohm (hand). Lo's RF current returns through the
+       top-level supply line and decoupling, which match_out's own run lacks
+       if Lo's cold end is grounded there. A single-node model of the output
+       (load branch 12.6 + j9.6 mS, Lo loss 2.9 mS, Ro 2.3 mS, tuned at
+       30 GHz) gives less than 0.2 dB of gain change for up to 50 pH of
+       unmodelled return (hand). Supply ripple reaches Q2's base only through
+       the kilohm divider against Cb2's 15 ohm. None of these alone breaks
+       0.5 dB.
+     - none
+     - Model agreement row. match_out run with Lo returned through the
+       top-level supply line.
+   * - Bias feed of the stage-alone run
+     - The plan asks for the bias tee and supply as in the macro, but the
+       macro has no tee. Its feeds are Lp and Lo, which already sit in
+       match_in and match_out. If the stage run feeds c2 through Lo, Lo is
+       counted twice (91 pH at 30 GHz), and the single-node model gives
+       about -5.9 dB (hand). The stage run needs a fixture tee whose RF arm
+       is open at 30 GHz. Its DC arm misses Lo's ladder resistance, about
+       17 mV on c2 (hand), which is negligible.
+     - minor
+     - Model agreement row at every corner
+   * - Mismatch draws in the block runs
+     - The kit's mismatch parameters are drawn per instance as the netlist is
+       expanded. A block netlist and the macro netlist with the same seed
+       therefore give the stage's devices different draws. The plan's own
+       spread between the slow_hot nominal S21 (12.05 dB) and the lowest
+       seed (11.19 dB) is 0.86 dB, more than the 0.5 dB tolerance. The
+       agreement must be held on runs without mismatch.
+     - minor
+     - Model agreement row
+   * - Planted Lo fault
+     - Swapping two digits of 182 pH gives 812, 128 or 281 pH. The
+       single-node model puts the gain change at -3.6, -2.0 and -0.8 dB
+       (hand). At slow_hot the model gain sits near 12.05 dB, so the 281 pH
+       swap leaves about 11.2 dB and passes the 11 dB model row as well as
+       the nominal S21 row. A patch written against 192 pH no longer
+       applies after the re-tune. The fault reaches the model only if
+       match_out's block run instantiates the same patched subcircuit and
+       not its own copy of Lo. The swap must be named as 182 to 128 pH or
+       182 to 812 pH.
+     - minor
+     - Planted-fault run. Model gain row at slow_hot.
+
+The findings were answered as follows before the change was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Answer
+     - Run or row
+   * - Rser at 0.4 um is under the kit's minimum rppd length
+     - Rser is 60 um by 0.5 um (about 3.3 ohm), and Lo and Ro were
+       re-tuned on that size (the note on the cascode base loop)
+     - c2_margin, sparam, s11_mismatch, s22_mismatch at every corner
+   * - Rser's wiring is neither drawn nor loaded
+     - Rser stands outside the core like Ro and Cout. Its 10 fF is in
+       the kit's model. Its wiring is not estimated, so the c2 margin
+       carries that caveat
+     - none
+   * - Contact ends of Rser do not move with the res corner
+     - Written down as a caveat of the c2 margin. With the ends halved
+       the hand estimate still gives 3.4 ohm at fast_cold
+     - none
+   * - Margin at the crossings and the S22 at the passive crossings
+     - make crossings runs c2_port, sparam and the other short benches at
+       the four crossing corners
+     - runs/crossings.txt
+   * - S21 lowest seed as extracted
+     - The locked row holds S21 over the seeds at tt. make asdrawn holds
+       the same rows with Q2 split as drawn
+     - s21_mismatch, make asdrawn
+   * - Device merging in the extraction
+     - Q1 stays as drawn; Q2 is merged, which signoff/pending lists as a
+       tool row, with make asdrawn standing in
+     - make asdrawn
+   * - Slips that remove Rser
+     - The margin is now a row, c2_margin, at least 3 ohm at every
+       corner, so a missing Rser (1.24 ohm) fails it
+     - c2_margin
+   * - c2 margin only to 200 GHz
+     - The ladders are lumped for 30 GHz and resonate from 0.2 THz, so a
+       sweep past 200 GHz would read the models rather than the circuit.
+       The margin is held to 200 GHz and said so
+     - c2_margin
+   * - Stage bias feed, mismatch draws and the Lo fault in the model
+     - The stage's block run feeds c2 through an ideal tee with no RF
+       arm. The model is compared on nominal runs only. The planted Lo
+       fault swaps two digits of 182 pH into 128 pH
+     - model_gain, model_s21 and the fault lo_value_typo
+
+6 Status
 ========
 
 Every covering row above was met in `signoff run signoff/beglna.toml` on

@@ -38,5 +38,11 @@ Xsc2x  nc2x  c2a   strap len=15.2u  wid=2.8u
 
 Xcore  b1    e1    c2   gb2  nb  vdd  vss iref en lna_core
 
-Xac2   c2a   out   access
+* about 3.3 ohm in series with Q2's collector, outside the drawn core. It adds
+* its resistance to the real part seen back into c2, which the extracted
+* capacitance on c1 and c2 had taken to 1.2 ohm at 200 GHz. l = 0.5 um is the
+* kit's shortest rppd; 5 mA in 60 um is well inside its current rating.
+XRser  c2a   c2r   vss rppd w=60u l=0.5u
+
+Xac2   c2r   out   access
 .ends stage

@@ -189,3 +189,64 @@ fast_cold therefore stays at 1.24 ohm with the new match
 extracted core) and misses the design goal of a few ohms. Restoring it
 needs less capacitance on c1 and c2 in the drawing, together with a shorter
 loop, since no single change above reaches 3 ohm.
+
+A series resistor at c2
+-----------------------
+
+The margin was restored at the output instead, by a resistor in series with
+Q2's collector between the c2 straps and c2's access, outside the drawn
+core. Its resistance adds directly to the real part seen back into c2, and
+the output node's damping, which Ro had carried alone, is shared with it.
+Each line below was run in a scratch copy on the extracted core: c2_port at
+fast_cold, and sparam at the four corners with the 20 seeds, once as
+extracted and once with Q2 split back as drawn (asdrawn/split_q2.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series element, Ro length, Lo
+     - r_c2_min_ohm, fast_cold
+     - S21 lowest seed, as drawn
+     - S22 worst seed, drawn and extracted
+   * - none, 2.2 um, 192 pH
+     - 1.24 ohm
+     - 11.40 dB
+     - -8.52 and -8.52 dB
+   * - ideal 1.5 ohm, 2.2 um, 192 pH
+     - 2.74 ohm
+     - 11.21 dB
+     - -9.05 and -8.63 dB
+   * - ideal 3 ohm, 2.2 um, 192 pH
+     - 4.25 ohm
+     - 11.02 dB
+     - -9.58 and -8.72 dB
+   * - ideal 3 ohm, 3.0 um, 194 pH
+     - 4.25 ohm
+     - 11.36 dB
+     - -8.58 and -8.36 dB
+   * - rppd 60 um by 0.4 um, 3.0 um, 194 pH
+     - 4.12 ohm
+     - 11.17 dB
+     - -6.94 and -7.56 dB
+   * - rppd 60 um by 0.4 um, 3.0 um, 182 pH
+     - not run
+     - 11.19 dB
+     - -8.53 and -8.37 dB
+   * - rppd 60 um by 0.5 um, 3.0 um, 182 pH
+     - 4.51 ohm
+     - 11.12 dB
+     - -8.60 and -8.52 dB
+
+The rppd's 10 fF to substrate lowers the output resonance, so Lo drops to
+182 pH. The kit's shortest rppd is 0.5 um (a design review of the change
+found the 0.4 um size under the layout rules' minimum), so the last line is
+built: 60 um by 0.5 um, about 3.3 ohm, with Ro at 3.0 um (about 430 ohm) and
+Lo at 182 pH. On the extracted core it reads r_c2_min_ohm of 4.51 ohm at
+fast_cold and 5.99 to 7.13 ohm at the other corners, K of 2.73 from 0.1 to
+200 GHz (from 2.28), and S21 of 11.98 dB at slow_hot (from 12.15 dB). The
+tone gain at slow_hot is 11.82 dB and the noise figure moves by less than
+0.01 dB. The collector's DC drop of about 16 mV lowers the largest Vce at
+2.4 V from 1.260 to 1.244 V. The runs are
+``signoff sim signoff/beglna.toml c2_port sparam_wide noise amplify terminate bias wake``
+at the four corners, and the margin is now the project's row c2_margin, at
+least 3 ohm at every corner.
