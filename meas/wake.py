@@ -19,6 +19,7 @@ parser.add_argument("--vdd", type=number, required=True)
 parser.add_argument("--vce", action="append", default=[])
 parser.add_argument("--gate", action="append", default=[])
 parser.add_argument("--pair", nargs=2, action="append", default=[], metavar=("VCE", "GATE"))
+parser.add_argument("--off", action="store_true")
 
 
 def crossings(time, values, level):
@@ -42,6 +43,24 @@ def settled(time, current, final, rise, fall):
 
     k = after[outside[-1]]
     edge = final + math.copysign(BAND * abs(final), current[k] - final)
+    fraction = (edge - current[k]) / (current[k + 1] - current[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def released(time, current, final, fall):
+    """Last time after EN falls at which the current is above 1% of final."""
+    after = np.flatnonzero(time >= fall)
+    if after.size < 2:
+        raise Fault("record ends at the EN falling edge")
+    after = np.concatenate(([after[0] - 1], after))
+    above = np.flatnonzero(abs(current[after]) > BAND * abs(final))
+    if not above.size:
+        raise Fault("current is below 1% of final before EN falls")
+    if above[-1] == after.size - 1:
+        raise Fault("current is still above 1% of final at the end of the record")
+
+    k = after[above[-1]]
+    edge = math.copysign(BAND * abs(final), current[k])
     fraction = (edge - current[k]) / (current[k + 1] - current[k])
     return time[k] + fraction * (time[k + 1] - time[k])
 
@@ -71,6 +90,8 @@ def measure(args):
     if end >= start:
         raise Fault("current leaves final +-1% inside the final 10 ns window")
     figures = {"wake_ns": 1e9 * (end - rise)}
+    if args.off:
+        figures["off_ns"] = 1e9 * (released(time, current, final, fall) - fall)
 
     def conducting(name):
         level = mean(time, columns[name], start, fall)

@@ -77,10 +77,10 @@ def enable(time, rise=RISE, fall=FALL):
     return VDD * np.interp(time, edges, [0, 0, 1, 1, 0, 0])
 
 
-def settling(time, delay, tau, level=-5e-3):
+def settling(time, delay, tau, level=-5e-3, decay=2e-9):
     """Exponential turn-on after EN plus delay, fast decay after EN falls."""
     on = np.clip(time - RISE - delay, 0, None)
-    off = np.exp(-np.clip(time - FALL, 0, None) / 2e-9)
+    off = np.exp(-np.clip(time - FALL, 0, None) / decay)
     return level * (1 - np.exp(-on / tau)) * off
 
 
@@ -207,6 +207,45 @@ def test_vce_pair_missing(tmp_path):
     path = write_table(tmp_path / "vce.dat", time, columns)
     refused("wake", path, "--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD,
             "--pair", "v(c)", "i(q1)")
+
+
+# ==============================================================================
+# Disable
+# ==============================================================================
+
+@pytest.mark.parametrize("decay, level", [(2e-9, -5e-3), (2e-9, 3e-3), (6e-9, -5e-3)])
+def test_off_of_exponential(tmp_path, decay, level):
+    time = wake_grid()
+    columns = {"v(en)": enable(time), "i(vdd)": settling(time, 3e-9, 15e-9, level, decay)}
+    path = write_table(tmp_path / "off.dat", time, columns)
+    result = figures("wake", path, "--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD, "--off")
+    assert result["off_ns"] == pytest.approx(1e9 * decay * math.log(100), rel=0.01)
+    assert result["wake_ns"] == pytest.approx(3 + 15 * math.log(100), rel=0.01)
+
+
+def test_off_counts_undershoot(tmp_path):
+    """Current falls within 1 ns, then dips to -5% of final from 5 to 7 ns."""
+    knots = [FALL + 1e-9, FALL + 5e-9, FALL + 6e-9, FALL + 7e-9]
+    time = wake_grid(*knots)
+    level = settling(time, 3e-9, 15e-9, decay=1e6)
+    final = settling(np.array([FALL]), 3e-9, 15e-9)[0]
+    shape = np.interp(time, [FALL, *knots], [1, 0, 0, -0.05, 0])
+    columns = {"v(en)": enable(time), "i(vdd)": np.where(time < FALL, level, final * shape)}
+    path = write_table(tmp_path / "dip.dat", time, columns)
+    result = figures("wake", path, "--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD, "--off")
+    assert result["off_ns"] == pytest.approx(6.8, abs=0.01)
+
+
+def test_off_only_when_asked(tmp_path):
+    time, columns, args = wake_case()
+    assert "off_ns" not in figures("wake", write_table(tmp_path / "wake.dat", time, columns), *args)
+
+
+def test_off_still_conducting(tmp_path):
+    time = wake_grid()
+    columns = {"v(en)": enable(time), "i(vdd)": settling(time, 3e-9, 15e-9, decay=40e-9)}
+    path = write_table(tmp_path / "slow.dat", time, columns)
+    refused("wake", path, "--current", "i(vdd)", "--enable", "v(en)", "--vdd", VDD, "--off")
 
 
 # ==============================================================================
