@@ -1,0 +1,35 @@
+beglna model_macro: S21 of the macro at 30 GHz on transistors
+* ------------------------------------------------------------------------------
+* model_macro.spice   macro S21 at 30 GHz, against which the model is held
+* ------------------------------------------------------------------------------
+
+.include ../ip/beglna.spice
+.include fixture.spice
+
+Xpkg  vdd  feed 0 package
+Xbias iref feed 0 biasgen
+Ven   enx  0    {vdd}
+Ren   enx  en   1k
+
+V1    rfin  0   dc 0 ac 1 portnum 1 z0 50
+V2    rfout 0   dc 0 ac 1 portnum 2 z0 50
+
+Xdut  rfin rfout vdd 0 iref en beglna
+
+.control
+op
+let vdd_v = v(xpkg.src)
+let ic1   = i(l.xdut.xamp.xae1.l1) - i(l.xdut.xamp.xab1.l1)
+if ic1 < 1m
+  echo "Error: Q1 collector current is only $&ic1 A"
+  quit 1
+end
+print vdd_v
+
+sp lin 1 30G 30G
+let freq_hz = real(frequency)
+let s21_db  = db(s_2_1)
+print freq_hz
+print s21_db
+.endc
+.end

@@ -1,0 +1,71 @@
+beglna model_wake: enable and disable timing and supply current of the stage
+* ------------------------------------------------------------------------------
+* model_wake.spice   stage enable transient with its supply network
+* ------------------------------------------------------------------------------
+
+.include ../ip/swcpw.spice
+.include ../ip/coil.spice
+.include ../ip/pad.spice
+.include ../ip/match_in.spice
+.include ../ip/stage.spice
+.include ../ip/match_out.spice
+.include fixture.spice
+
+Xpkg  vdd   feed 0 package
+Xbias iref  feed 0 biasgen
+
+* EN rises at 20 ns and falls at 140 ns; the run starts from the disabled state
+Ven   enx   0    pulse(0 {vdd} 20n 100p 100p 120n 1)
+Ren   enx   en   1k
+
+* ==============================================================================
+* Supply line and decoupling, as in beglna
+* ==============================================================================
+
+Xtvdd  vdd   nvdd  0 swcpw len=100u z0=30
+XCdd   nvdd  0     cap_cmim w=36.5u l=36.5u
+XRdd   nvdd  nddp  0 rppd w=4u l=0.35u
+XCddp  nddp  0     cap_cmim w=73u l=73u
+
+* ==============================================================================
+* Stage, terminated by its match networks
+* ==============================================================================
+
+* The RF ports end in the macro's own networks into 50 ohm, because a choke
+* on the collector would hold its current through the enable edges, and the
+* bias node's settling is set by Cb1 and its damper.
+Rin    rfin  0     50
+Xin    rfin  in    nb    0    match_in
+Xamp   in    out   nb    nvdd 0  iref en stage
+Xout   out   rfout nvdd  0    match_out
+Rout   rfout 0     50
+
+.control
+save v(en) v(xpkg.src) i(l.xout.xlo.l1) i(v.xpkg.vpin) i(v.xbias.vref)
+tran 20p 160n 0 20p
+
+* ==============================================================================
+* Supply current, disabled and enabled
+* ==============================================================================
+
+* disabled: supply pin alone, over the 10 ns before EN rises
+* enabled: supply pin and reference pin, over the 10 ns before EN falls
+let isupply  = i(v.xpkg.vpin) + i(v.xbias.vref)
+let idd_off_a = -1
+let idd_on_a  = -1
+meas tran idd_off_a avg i(v.xpkg.vpin) from=10n  to=20n
+meas tran idd_on_a  avg isupply        from=130n to=140n
+if idd_on_a = -1
+  echo "Error: no enabled supply average"
+  quit 1
+end
+let vdd_v = v(xpkg.src)[0]
+print vdd_v
+print idd_off_a
+print idd_on_a
+
+set wr_singlescale
+set wr_vecnames
+wrdata model_wake.txt v(en) i(l.xout.xlo.l1)
+.endc
+.end

@@ -1,0 +1,311 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# params.tcl   model parameters from block runs, and the gain check
+# ------------------------------------------------------------------------------
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set bench [file join $root bench]
+
+# The model's sources can be pointed elsewhere by BEGLNA_MODEL_DIR, to try
+# this script against another copy of the model.
+set model [file join $root model]
+if {[info exists env(BEGLNA_MODEL_DIR)]} {
+    set model [file normalize $env(BEGLNA_MODEL_DIR)]
+}
+
+set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc fail {message} {
+    puts stderr "params: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} handle]} {
+        fail "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-6 * max(1.0, abs($b))}
+}
+
+# ==============================================================================
+# Corner
+# ==============================================================================
+
+foreach name {DIR HEADER NETLIST CORNER PROCESS VDD TEMP RES CAP HBT} {
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        fail "SIGNOFF_$name is not set"
+    }
+    set corner([string tolower $name]) $env(SIGNOFF_$name)
+}
+foreach name {vdd temp} {
+    if {![regexp $number $corner($name)]} {
+        fail "SIGNOFF_[string toupper $name] is not a number: $corner($name)"
+    }
+}
+set dir $corner(dir)
+
+# The header must set the corner that signoff names, so that a run can't
+# stand for another corner.
+set header [read_file $corner(header)]
+set expected [list \
+    "^\\.temp\\s+(\\S+)\\s*$"                    temp    number \
+    "^\\.param\\s+vdd\\s*=\\s*(\\S+)\\s*$"       vdd     number \
+    "^\\.lib\\s+\\S*/cornerMOSlv\\.lib\\s+(\\S+)" mos_$corner(process) text \
+    "^\\.lib\\s+\\S*/cornerMOShv\\.lib\\s+(\\S+)" mos_$corner(process) text \
+    "^\\.lib\\s+\\S*/cornerRES\\.lib\\s+(\\S+)"   res_$corner(res) text \
+    "^\\.lib\\s+\\S*/cornerCAP\\.lib\\s+(\\S+)"   cap_$corner(cap) text \
+    "^\\.lib\\s+\\S*/cornerHBT\\.lib\\s+(\\S+)"   hbt_$corner(hbt) text]
+foreach {pattern want kind} $expected {
+    set found [regexp -all -inline -line -nocase $pattern $header]
+    if {[llength $found] != 2} {
+        fail "header $corner(header) holds [expr {[llength $found] / 2}] lines like $pattern, not one"
+    }
+    set value [lindex $found 1]
+    if {$kind eq "number"} {
+        if {![regexp $number $value] || ![same $value $corner($want)]} {
+            fail "header sets $want to $value, not $corner($want)"
+        }
+    } elseif {$value ne $want} {
+        fail "header selects $value, not $want"
+    }
+}
+
+if {![regexp -line -nocase {^\.subckt\s+lna_core\s} [read_file $corner(netlist)]]} {
+    fail "$corner(netlist) holds no lna_core"
+}
+
+# ==============================================================================
+# ngspice runs
+# ==============================================================================
+
+# title line, then the corner and the cells, then the bench with its
+# includes made absolute
+proc assemble {name} {
+    set source [file join $::bench $name.spice]
+    set lines [split [read_file $source] "\n"]
+    set deck [list [lindex $lines 0] \
+                  ".include $::corner(header)" \
+                  ".include $::corner(netlist)"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]
+            && [file pathtype $path] eq "relative"} {
+            set line ".include [file normalize [file join $::bench $path]]"
+        }
+        lappend deck $line
+    }
+    set path [file join $::dir $name.sp]
+    write_file $path [join $deck "\n"]
+    return $path
+}
+
+# Any error in the log, an analysis at another temperature, or a figure that
+# is missing, repeated or not a finite number stops the run.
+proc simulate {name figures {redefined 0}} {
+    set deck [assemble $name]
+    set log  [file join $::dir $name.log]
+    cd $::dir
+    set status [catch {exec ngspice -b $deck >& $log}]
+    cd $::root
+    if {$status} {
+        fail "ngspice failed on $name, see $log"
+    }
+    set text [read_file $log]
+
+    set bad {(?i)\merror\M|abort|too small|\mfail|not available|no such|unknown|cannot|can't|could not|iteration limit}
+    foreach line [split $text "\n"] {
+        if {[regexp $bad $line]} {
+            fail "$name: [string trim $line] (see $log)"
+        }
+    }
+
+    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
+    if {$temps eq ""} {
+        fail "$name ran no analysis, see $log"
+    }
+    foreach {line temp} $temps {
+        if {![same $temp $::corner(temp)]} {
+            fail "$name ran at $temp C, not $::corner(temp) C"
+        }
+    }
+
+    # ngspice keeps the first lna_core, from the netlist, and ignores the copy
+    # that beglna.spice includes, so the warning proves that the extracted
+    # core was simulated
+    if {$redefined} {
+        set count [regexp -all -line {^Warning: redefinition of \.subckt lna_core, ignored} $text]
+        if {$count != 1} {
+            fail "$name: lna_core from beglna.spice was not ignored, so the netlist's core may not be the one simulated"
+        }
+    }
+
+    set values [dict create]
+    foreach figure $figures {
+        set found [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $text]
+        if {[llength $found] != 2} {
+            fail "$name printed $figure [expr {[llength $found] / 2}] times, see $log"
+        }
+        set value [lindex $found 1]
+        if {![regexp $::number $value]} {
+            fail "$name printed $figure = $value, see $log"
+        }
+        dict set values $figure $value
+    }
+    if {[dict exists $values freq_hz] && ![same [dict get $values freq_hz] 30e9]} {
+        fail "$name ran at [dict get $values freq_hz] Hz, not 30 GHz"
+    }
+    if {[dict exists $values vdd_v] && ![same [dict get $values vdd_v] $::corner(vdd)]} {
+        fail "$name ran at [dict get $values vdd_v] V, not $::corner(vdd) V"
+    }
+    return $values
+}
+
+proc abcd {prefix} {
+    set names {}
+    foreach element {a b c d} {
+        lappend names ${prefix}_${element}_re ${prefix}_${element}_im
+    }
+    return $names
+}
+
+set stage_y {st_y11_re st_y11_im st_y12_re st_y12_im st_y21_re st_y21_im st_y22_re st_y22_im}
+
+set match_in  [simulate model_match_in  [list freq_hz {*}[abcd in]  match_in_loss_db]]
+set match_out [simulate model_match_out [list freq_hz {*}[abcd out] match_out_loss_db]]
+set stage     [simulate model_stage     [list vdd_v stage_ic_ma freq_hz {*}$stage_y \
+                                             stage_gm_ms stage_rout_ohm st_vip3_v]]
+set wake      [simulate model_wake      {vdd_v idd_off_a idd_on_a}]
+set noise     [simulate model_noise     {vdd_v freq_hz nf_db} 1]
+set macro     [simulate model_macro     {vdd_v freq_hz s21_db} 1]
+
+# ==============================================================================
+# Enable timing
+# ==============================================================================
+
+set status [catch {exec python3 -m meas.wake [file join $dir model_wake.txt] \
+                       --current i(l.xout.xlo.l1) --enable v(en) \
+                       --vdd $corner(vdd) --off 2>@1} output]
+if {$status} {
+    fail "meas.wake: $output"
+}
+foreach figure {wake_ns off_ns} {
+    if {![regexp -line "^$figure = (\\S+)$" $output -> value] || ![regexp $number $value]} {
+        fail "meas.wake printed no $figure: $output"
+    }
+    dict set wake $figure $value
+}
+
+# ==============================================================================
+# Parameter file
+# ==============================================================================
+
+proc entry {name value args} {
+    set lines {}
+    foreach note $args {
+        lappend lines "# $note"
+    }
+    lappend lines [format "%-12s = %s" $name $value]
+    return $lines
+}
+
+set params [list \
+    "# beglna_params.txt   block parameters of the beglna model, corner $corner(corner)" \
+    "" \
+    {*}[entry corner  $corner(corner)] \
+    {*}[entry vdd_v   $corner(vdd)] \
+    {*}[entry temp_c  $corner(temp)] \
+    {*}[entry freq_hz 30e9] \
+    {*}[entry z0_ohm  50] \
+    "" \
+    "# match_in, rfin to out, nb on its own RF short (B in ohm, C in S)"]
+foreach name [abcd in] {
+    lappend params {*}[entry $name [dict get $match_in $name]]
+}
+lappend params "" "# stage Y, port 1 at in, port 2 at out, biased as in the macro (S)"
+foreach name $stage_y {
+    lappend params {*}[entry $name [dict get $stage $name]]
+}
+lappend params "" "# match_out, in to rfout, vdd at AC ground (B in ohm, C in S)"
+foreach name [abcd out] {
+    lappend params {*}[entry $name [dict get $match_out $name]]
+}
+lappend params "" \
+    {*}[entry st_vip3_v [dict get $stage st_vip3_v] \
+            "input IP3 amplitude at the stage input (V), from a DC cubic fit of the" \
+            "output current; an estimate that ignores the charge nonlinearity at 30 GHz"] \
+    {*}[entry nf_db [dict get $noise nf_db] \
+            "macro noise figure at 30 GHz from .noise, source noise at 290 K"] \
+    {*}[entry wake_ns [dict get $wake wake_ns] \
+            "EN rising to collector current within 1% of final"] \
+    {*}[entry off_ns [dict get $wake off_ns] \
+            "EN falling to collector current below 1% of final"] \
+    {*}[entry idd_on_a [dict get $wake idd_on_a] \
+            "enabled supply current, supply pin and reference pin (A)"] \
+    {*}[entry idd_off_a [dict get $wake idd_off_a] \
+            "disabled supply current, supply pin alone (A)"]
+set params_file [file join $dir beglna_params.txt]
+write_file $params_file "[join $params \n]\n"
+
+# ==============================================================================
+# Model
+# ==============================================================================
+
+set sources [list [file join $model beglna.sv] [file join $model tb_figures.sv]]
+foreach source $sources {
+    if {![file exists $source]} {
+        fail "$source is missing"
+    }
+}
+set vvp [file join $dir figures.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} output]} {
+    fail "iverilog: $output"
+}
+set status [catch {exec vvp -n $vvp +params=$params_file 2>@1} output]
+write_file [file join $dir figures.log] $output
+if {$status} {
+    fail "vvp: $output"
+}
+foreach line [split $output "\n"] {
+    if {[regexp {(?i)\merror\M|fatal|warning} $line]} {
+        fail "model: [string trim $line]"
+    }
+}
+
+set printed {model_gain_db model_nf_db model_wake_ns model_idd_off_ua model_idd_on_ma model_iip3_dbm}
+foreach figure $printed {
+    set found [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $output]
+    if {[llength $found] != 2 || ![regexp $number [lindex $found 1]]} {
+        fail "model printed $figure [expr {[llength $found] / 2}] times or not as a number: $output"
+    }
+    set figures($figure) [lindex $found 1]
+}
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+set s21 [dict get $macro s21_db]
+puts "# transistors: macro S21 at 30 GHz with the extracted lna_core"
+puts "s21_db = $s21"
+puts "# model, from the block parameters"
+foreach figure $printed {
+    puts "$figure = $figures($figure)"
+}
+puts [format "gain_error_db = %.4f" [expr {abs($figures(model_gain_db) - $s21)}]]
+puts "# blocks"
+puts "stage_gm_ms = [dict get $stage stage_gm_ms]"
+puts "stage_rout_ohm = [dict get $stage stage_rout_ohm]"
+puts "stage_ic_ma = [dict get $stage stage_ic_ma]"
+puts "match_in_loss_db = [dict get $match_in match_in_loss_db]"
+puts "match_out_loss_db = [dict get $match_out match_out_loss_db]"
