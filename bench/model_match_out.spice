@@ -7,12 +7,30 @@ beglna model_match_out: ABCD of the output match at 30 GHz
 .include ../ip/coil.spice
 .include ../ip/pad.spice
 .include ../ip/match_out.spice
+.include fixture.spice
 
-* Lo and Ro return to the ground plane, the supply at AC ground
-V1    in    0  dc 0 ac 1 portnum 1 z0 50
-V2    rfout 0  dc 0 ac 1 portnum 2 z0 50
+* ==============================================================================
+* Supply line and decoupling, as in beglna
+* ==============================================================================
 
-Xout  in rfout 0 0 match_out
+* Lo and Ro return through the macro's own supply network. Returned to an
+* ideal ground, the network read 0.64 dB more gain than the macro at
+* fast_cold.
+Xpkg   vdd   feed  0 package
+Xtvdd  vdd   nvdd  0 swcpw len=100u z0=30
+XCdd   nvdd  0     cap_cmim w=36.5u l=36.5u
+XRdd   nvdd  nddp  0 rppd w=4u l=0.35u
+XCddp  nddp  0     cap_cmim w=73u l=73u
+
+* ==============================================================================
+* Ports
+* ==============================================================================
+
+Cblk1  p1    in    1u
+V1     p1    0     dc 0 ac 1 portnum 1 z0 50
+V2     rfout 0     dc 0 ac 1 portnum 2 z0 50
+
+Xout   in    rfout nvdd 0 match_out
 
 .control
 sp lin 1 30G 30G

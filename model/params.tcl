@@ -236,7 +236,7 @@ lappend params "" "# stage Y, port 1 at in, port 2 at out, biased as in the macr
 foreach name $stage_y {
     lappend params {*}[entry $name [dict get $stage $name]]
 }
-lappend params "" "# match_out, in to rfout, vdd at AC ground (B in ohm, C in S)"
+lappend params "" "# match_out, in to rfout, vdd through the macro's supply network (B in ohm, C in S)"
 foreach name [abcd out] {
     lappend params {*}[entry $name [dict get $match_out $name]]
 }

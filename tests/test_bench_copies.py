@@ -36,7 +36,7 @@ def test_model_benches_follow_the_macro_supply():
              for words in (line.split() for line in subcircuit("ip/beglna.spice", "beglna"))
              if words[0] in SUPPLY}
     assert sorted(macro) == sorted(SUPPLY)
-    for bench in ("model_stage", "model_wake"):
+    for bench in ("model_match_out", "model_stage", "model_wake"):
         copied = {words[0]: words
                   for words in (line.split() for line in (ROOT / "bench" / f"{bench}.spice")
                                 .read_text().splitlines())
