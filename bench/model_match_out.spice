@@ -14,7 +14,7 @@ beglna model_match_out: ABCD of the output match at 30 GHz
 * ==============================================================================
 
 * Lo and Ro return through the macro's own supply network. Returned to an
-* ideal ground, the network read 0.64 dB more gain than the macro at
+* ideal ground, the block cascade read 0.64 dB more gain than the macro at
 * fast_cold.
 Xpkg   vdd   feed  0 package
 Xtvdd  vdd   nvdd  0 swcpw len=100u z0=30
