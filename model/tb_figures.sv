@@ -20,7 +20,7 @@ module tb_figures;
   localparam real CHECK_DBM     = -45.0;
   localparam real IIP3_SPREAD   = 0.1;         // dB between the two levels
   localparam real DISABLED_NS   = 2.0;
-  localparam real SETTLE_WAKES  = 2.5;
+  localparam real SETTLE_WAKES  = 5.0;         // gain settled to 1e-10, under the IM3 products
 
   real  rfin = 0.0, quiet = 0.0, vdd = 0.0;
   real  rfout, idd, noise_out, noise_idd;
