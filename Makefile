@@ -23,7 +23,8 @@ IVERILOG     ?= iverilog
 VVP          ?= vvp
 MODEL_BUILD  := build/model
 MODEL_CASE   := tests/cases/model_params_tt.txt
-MODEL_PARAMS ?= $(MODEL_CASE)
+MODEL_TT     := build/model_tt/spec/model/tt/beglna_params.txt
+MODEL_PARAMS ?= $(MODEL_TT)
 
 .PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings plots clean
 
@@ -115,7 +116,11 @@ iip3: deps gds
 
 # compression and two-tone IIP3 of the model from one parameter file, kept in
 # runs/ whether it passes or not
-linearity:
+# the model's parameters at tt, from the command bench on the extracted core
+$(MODEL_TT): gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+
+linearity: $(MODEL_PARAMS)
 	@mkdir -p runs $(MODEL_BUILD)
 	@record=runs/model_linearity.txt; \
 	    echo "# runs/model_linearity.txt, written by make linearity: figures of the SystemVerilog model" > $$record; \
