@@ -16,7 +16,7 @@ GDS     := build/gds/lna_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # benches run at the typical corner by the main job
-BENCHES := bias wake off step sparam noise amplify terminate
+BENCHES := bias wake off step sparam sparam_wide c2_port noise amplify terminate model
 
 # SystemVerilog model and its benches
 IVERILOG     ?= iverilog
@@ -111,7 +111,7 @@ pending:
 # stretch row: two-tone input IP3 at the typical corner, kept in runs/
 iip3: deps gds
 	@mkdir -p runs
-	@echo "# runs/iip3.txt, written by make iip3: two-tone schematic run at tt" > runs/iip3.txt
+	@echo "# runs/iip3.txt, written by make iip3: two-tone transient at tt, extracted core" > runs/iip3.txt
 	@$(SIGNOFF) sim $(CONFIG) iip3 --corner tt >> runs/iip3.txt; status=$$?; cat runs/iip3.txt; exit $$status
 
 # compression and two-tone IIP3 of the model from one parameter file, kept in

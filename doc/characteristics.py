@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[1]
-LIMITS = ["signoff/beglna.limits.toml", "signoff/parts/rows.toml"]
+CONFIG = "signoff/beglna.toml"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 UNITS  = {"vdd": "V", "temp": "C"}
 
@@ -27,10 +27,25 @@ class Missing(Exception):
 # Limits
 # ==============================================================================
 
+def included():
+    """The files that the sign-off configuration includes, in its order."""
+    try:
+        with open(ROOT / CONFIG, "rb") as handle:
+            names = tomllib.load(handle).get("include", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Missing(f"cannot read {CONFIG}: {error}")
+    if isinstance(names, str):
+        names = [names]
+    if not names:
+        raise Missing(f"{CONFIG} includes no limits")
+    return names
+
+
 def read_limits():
-    """Corner names and [[spec]] rows, in file order, from the locked limits and the project's rows."""
+    """Corner names and [[spec]] rows, in file order, from every file that the configuration includes."""
     corners, rows = [], []
-    for name in LIMITS:
+    limits = included()
+    for name in limits:
         path = ROOT / name
         try:
             with open(path, "rb") as handle:
@@ -42,7 +57,7 @@ def read_limits():
         corners += [corner["name"] for corner in data.get("corner", [])]
         rows += data.get("spec", [])
     if not corners or not rows:
-        raise Missing(f"no corners or no rows in {', '.join(LIMITS)}")
+        raise Missing(f"no corners or no rows in {', '.join(limits)}")
 
     for row in rows:
         if "min" not in row and "max" not in row:
@@ -116,7 +131,7 @@ def read_values(run, corners, rows):
             raise Missing(f"{path} line {number}: expected {len(HEADER)} fields")
         name, where, text, unit, netlist = line
         if name not in known:
-            raise Missing(f"{path} line {number}: row {name} is in neither {' nor '.join(LIMITS)}")
+            raise Missing(f"{path} line {number}: row {name} is in none of the files that {CONFIG} includes")
         if unit != known[name].get("unit", ""):
             raise Missing(f"{path} line {number}: unit '{unit}' of {name} differs from its limit's")
         try:

@@ -20,17 +20,19 @@ macro is disabled.
 The input is matched by a DC block (Cin), a shunt coil (Lp) whose cold end
 is shorted by a 2 pF cap_cmim (Cb1), and a series coil (Ls). The output is
 matched by a shunt coil to the supply (Lo), de-Q'd by an rppd (Ro) across
-it, and a series DC block (Cout). rppd and cap_cmim dampers on the cold end
+it, and a series DC block (Cout). A 3.3 ohm rppd (Rser) in series with Q2's
+collector keeps the real part seen back into the cascode at several ohms up
+to 200 GHz. rppd and cap_cmim dampers on the cold end
 of Lp and on the local supply keep the macro stable at low frequencies. The
 signal path is shown below.
 
 ::
 
-   RFIN ─pad─line─┤Cin├─A─Ls─line─ b1 ┐                 ┌ c2 ─line─ C ─┤Cout├─line─pad─ RFOUT
-                       │              │    lna_core     │           │
-                       Lp             │  Q1 CE, Q2 CB   │        Lo ║ Ro
-                       │              │  Cb2, Vb2 div.  │           │
-           mirror ─── B ═Cb1          │  mirror, helper │          VDD ═Cdd ─ damper
+   RFIN ─pad─line─┤Cin├─A─Ls─line─ b1 ┐                 ┌ c2 ─Rser─line─ C ─┤Cout├─line─pad─ RFOUT
+                       │              │    lna_core     │                │
+                       Lp             │  Q1 CE, Q2 CB   │             Lo ║ Ro
+                       │              │  Cb2, Vb2 div.  │                │
+           mirror ─── B ═Cb1          │  mirror, helper │               VDD ═Cdd ─ damper
                        └ damper       │  EN switches    │
                                       └ e1, gb2 ─ straps ─ ground plane
 
@@ -48,9 +50,14 @@ The core, lna_core, holds the cascode, the mirror, the Vb2 divider and the
 enable switches. It is drawn in Magic from the kit's device generators, and
 the testbenches simulate its extracted netlist (capacitance only). Magic extracts
 no inductance, so the straps inside the core are modelled outside it in
-ip/beglna.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
-lines and the remaining cap_cmim shorts stay outside the core as lumped
-models.
+ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
+lines, Ro, Rser and the remaining cap_cmim shorts stay outside the core as
+lumped models.
+
+The netlist is split into three blocks, each its own subcircuit: match_in
+(pad to the line before b1's access), stage (the terminal access, the
+straps, lna_core and Rser) and match_out (line, Lo, Ro, Cout, line and pad).
+The supply line and its decoupling sit at the top level, ip/beglna.spice.
 
 2 Ports
 =======
@@ -168,10 +175,11 @@ seeds.
 The table below gives the rows of the specification and the project's own
 rows, with the typical (tt) figure, the worst figure over the corners
 and mismatch samples, and where the worst was found. The figures come from
-``signoff run signoff/beglna.toml`` on the circuit of commit 68ce645, with
+``signoff run signoff/beglna.toml`` on the circuit of this version, with
 lna_core simulated from its extracted layout. This run is called the
-sign-off run below. Its verdict is OPEN, because the model and its row
-are not built yet. Every other row was met.
+sign-off run below. Its verdict is PASS, and every row was met. The rows
+model_gain and model_s21 come from the model (section 10), which takes its
+parameters from block runs on the extracted core at the same corner.
 
 .. include:: characteristics.rst
 
@@ -218,7 +226,7 @@ test of logic and a logic fault therefore have nothing to act on.
 Stability is held by Rollett K with the magnitude of the S-matrix
 determinant, and by the Edwards-Sinsky mu, from 0.1 to 60 GHz for the
 specification's rows and up to 200 GHz for the project's own. mu is printed
-beside K because K is numerically fragile where S12 is small. In the sign-off run K stays at 2.28 or more up to 200 GHz at
+beside K because K is numerically fragile where S12 is small. In the sign-off run K stays at 2.73 or more up to 200 GHz at
 all four corners (fast_cold the lowest, extracted). mu comes closest to 1 at
 the lowest frequencies, 1.000003 at 0.1 GHz and fast_cold, where the DC
 blocks make the macro nearly a pure reflection at both ports. The figure
@@ -234,10 +242,15 @@ ringing of the supply-pin current, Q1's emitter current and Q2's collector
 current. The beta-helper loop is shown stable by a 10% step of the
 reference current. Both rows are in section 4.
 
-One margin stays open. The resistance into Q2's collector from 40 to
-200 GHz keeps only 1.24 ohm at fast_cold (c2_port testbench, run outside CI
-on the extracted core, recorded in signoff/pending), against a design goal
-of a few ohms. The K and mu rows above hold to 200 GHz with it.
+The cascode's own margin is held by the c2_margin row. The c2_port
+testbench replaces the output match by a 50 ohm port and reads the
+resistance looking back into Q2's collector from 40 to 200 GHz. Without
+Rser it was 1.24 ohm at fast_cold, set by the extracted capacitance on c1
+and c2. With Rser it is 4.51 ohm at fast_cold and 5.99 to 7.13 ohm at the
+other corners in the sign-off run (extracted), and 4.86 ohm at the crossing
+of slow passives with fast transistors (``make crossings``, extracted). The
+sweep stops at 200 GHz, where the lumped ladders stop being valid, and the
+wiring to Rser outside the core is not estimated.
 
 7 Noise
 =======
@@ -245,8 +258,8 @@ of a few ohms. The K and mu rows above hold to 200 GHz with it.
 The noise figure is taken from .noise with a noiseless 50 ohm source and
 load, to which the source's 4kT0R at 290 K is added. The row is read at
 30 GHz, and the testbench sweeps 26 to 34 GHz. In the sign-off run the noise
-figure at 30 GHz is 3.09 dB at tt and 4.19 dB at slow_hot, the worst corner
-(extracted). It rises towards the low end of the band, to 5.01 dB at 26 GHz
+figure at 30 GHz is 3.09 dB at tt and 4.20 dB at slow_hot, the worst corner
+(extracted). It rises towards the low end of the band, to 5.02 dB at 26 GHz
 at slow_hot. The figure below shows the sweep at the four corners.
 
 .. image:: plot_noise.png
@@ -256,7 +269,7 @@ at slow_hot. The figure below shows the sweep at the four corners.
 ==============
 
 S-parameters are simulated from 0.1 to 60 GHz with 50 ohm ports. In the
-sign-off run S21 at 30 GHz is 14.9 dB at tt and 12.2 dB at slow_hot, the
+sign-off run S21 at 30 GHz is 14.8 dB at tt and 12.0 dB at slow_hot, the
 worst corner, and S11 and S22 hold under -8 dB from 28 to 32 GHz at all
 four corners and over the 20 mismatch seeds (extracted). The figure below shows
 the four corners.
@@ -267,9 +280,9 @@ the four corners.
 The extraction merges Q2's eight drawn instances into two devices, which
 changes its substrate capacitance and mismatch draws. ``make asdrawn`` holds
 the S-parameter rows to a copy of the extracted netlist with Q2 split back
-as drawn. Over the 20 seeds it reads S22 of -8.52 dB at slow_cold and S21 of
-11.40 dB at slow_hot (extracted core with Q2 as drawn, as recorded in
-signoff/pending).
+as drawn, and runs in ``make test``. Over the 20 seeds it reads S22 of
+-8.60 dB at slow_cold, S11 of -10.37 dB at slow_hot and S21 of 14.11 dB at
+tt (``make asdrawn`` on this version, extracted core with Q2 as drawn).
 
 9 Bias reference and supply
 ===========================
@@ -315,16 +328,120 @@ The on-chip decoupling of the supply and of the bias node is listed below.
 10 Model
 ========
 
-model/beglna.sv is a timed real-number SystemVerilog model of the macro. Its
-ports are rfin and rfout (real), en, vdd (real) and idd (real, the supply
-current). It carries gain, noise figure, enable timing and disabled current.
-Its parameters are read from a file of ``name = value`` lines that the
-command testbench ``model`` writes at each corner from block simulations of
-the same run, and its gain comes from a cascade of the blocks' two-ports. The
-specification holds its gain to within 0.5 dB of the extracted transistors
-at each corner (model_gain). The model was not yet built for the sign-off
-run, so that row is not measured and no figure in this datasheet comes
-from the model.
+model/beglna.sv is a timed real-number SystemVerilog model of the macro for
+Icarus Verilog (``iverilog -g2012``). It carries the gain at 30 GHz, the
+noise figure, the enable timing and the disabled current of one corner. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Type
+     - Description
+   * - rfin
+     - real, input
+     - incident voltage wave at RFIN from a 50 ohm source, V
+   * - rfout
+     - real, output
+     - voltage across the 50 ohm load at RFOUT, V
+   * - en
+     - logic, input
+     - enable, active high
+   * - vdd
+     - real, input
+     - supply, V, valid from 1.98 to 2.42 V
+   * - idd
+     - real, output
+     - supply-pin current, A
+
+The model reads its parameters from a file of ``name = value`` lines given
+by ``+params=FILE``, and stops on a missing, unknown or unparsed line. The
+command testbench ``model`` writes that file at each corner from block runs
+on the extracted core: the ABCD matrices of match_in and match_out and the
+Y matrix of the biased stage at 30 GHz, the input IP3 voltage at the stage
+input from a cubic fit of its DC transfer, the noise figure from .noise of
+the macro, and the wake-up, turn-off and supply currents from a transient of
+the stage with its matches. The model's gain is the transducer gain of the
+three blocks in cascade between 50 ohm terminations, so it never reads the
+macro's S21 that it is compared with. Noise is added at the input as seeded
+Gaussian samples of density (F - 1) k T0 Z0 (``+noise=1``, ``+seed=N``).
+After EN rises, the current and the gain rise exponentially and reach 1% of
+final at the wake-up time, and after EN falls they decay within the turn-off
+time. An unknown EN or a supply out of range drives NaN on rfout and idd,
+because real ports carry no X.
+
+The table below compares the model with the transistors in the sign-off run
+(model from block runs on the extracted core, macro S21 from an .sp run on
+the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - S21 of the macro, transistors (dB)
+     - 14.83
+     - 11.98
+     - 15.61
+     - 17.70
+   * - Gain of the model (dB)
+     - 14.79
+     - 11.96
+     - 15.60
+     - 17.61
+   * - Difference (dB)
+     - 0.047
+     - 0.022
+     - 0.012
+     - 0.083
+   * - Noise figure of the model (dB)
+     - 3.06
+     - 4.19
+     - 2.46
+     - 2.06
+   * - Wake-up of the model (ns)
+     - 48.6
+     - 68.8
+     - 61.2
+     - 54.3
+   * - Supply current enabled, model (mA)
+     - 5.44
+     - 5.33
+     - 5.19
+     - 5.54
+   * - Input IP3 of the model (dBm)
+     - -0.55
+     - 3.65
+     - 0.28
+     - -5.08
+
+The model's disabled current is taken at each corner's own temperature and
+is below 0.2 nA at all four. The specification's disabled-current row is
+held at 85 C on the transistors (section 5).
+
+Records too long for CI use the model. ``make linearity`` runs the model on
+the tt parameters of the extracted core and writes runs/model_linearity.txt.
+It reads an input 1 dB compression point of -10.2 dBm and an input IP3 of
+-0.55 dBm (model). The model's IP3 comes from the stage's DC cubic and
+leaves out the charge nonlinearity at 30 GHz, so it is about 2 dB above the
+-2.42 dBm of the two-tone transient on the transistors at tt (stretch row
+iip3, extracted). The model's compression point should be read with that
+offset.
+
+A self-checking testbench, model/tb_beglna.sv, runs in ``make test``. It
+exercises enable and disable and the supply at 2.0 and 2.4 V, checks the
+gain, wake-up, turn-off and disabled current against the parameter file it
+is given, and fails on any unknown or NaN output. A planted fault, a
+swapped pair of digits in Lo (128 pH for 182 pH), moves the output match's
+block parameters, and the model's gain falls to 9.70 dB at slow_hot, under
+the model_s21 row (``signoff sim`` of the model bench on a patched copy).
+The sign-off's fault run applies the same patch and catches it.
 
 11 Layout
 =========
@@ -361,7 +478,7 @@ The core's pins are listed below.
    * - c2
      - Metal3
      - top edge, centre of the cascode
-     - Lo, Ro and Cout through the c2 straps
+     - Rser, then Lo, Ro and Cout, through the c2 straps
    * - gb2
      - Metal1
      - bar between the two Cb2 halves

@@ -565,12 +565,13 @@ The findings were answered as follows before the change was built.
 ========
 
 Every covering row above was met in `signoff run signoff/beglna.toml` on
-this version, with lna_core simulated from its extracted layout. The figures
-are in the results table of the README. Three cases keep an open item in
-signoff/pending. The Q2 base loop (R9, R10) keeps K at 2.29 or more up to
-200 GHz, but the resistance into c2 is 1.24 ohm at fast_cold (c2_port,
-extracted core), short of the few ohms that the fix aimed at. The match over
-mismatch (R14) is met as extracted, but the extraction merges Q2's eight
-instances into two devices, and a copy of the runs with Q2 as drawn shows
-about 1.5 dB less S22 margin at the slow corners. The crossing runs of
-`make crossings` are kept in runs/crossings.txt.
+this version, which reads SIGNOFF PASS with lna_core simulated from its
+extracted layout, and `signoff run signoff/lna_core.toml` reads SIGNOFF
+PASS. The figures are in the results table of the README and in the
+datasheet. The Q2 base loop (R9, R10) now keeps 4.51 ohm into c2 at
+fast_cold and 4.86 ohm at the worst crossing, held by the row c2_margin. The
+match over mismatch (R14) is met as extracted and, by `make asdrawn` in
+`make test`, with Q2 split back into its drawn instances (S22 over the seeds
+-8.60 dB at slow_cold). One item stays in signoff/pending, the tool row on
+the extraction's merge of Q2. The crossing runs of `make crossings` are kept
+in runs/crossings.txt.

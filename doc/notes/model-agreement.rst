@@ -92,6 +92,45 @@ gives the run with this change.
 The cascade now reads slightly less gain than the macro. What is left comes
 from the two nodes that the blocks share in the macro and hold apart here:
 the supply node, which also feeds the stage, and nb, which carries both
-Lp's return and the core's bias pin. With the planted Lo fault applied
+Lp's return and the core's bias pin. With a planted Lo fault applied
 (129 pH in place of 192 pH), the same runs agreed within 0.26 dB at every
-corner, so the decomposition holds away from the centred match too.
+corner, so the decomposition holds away from the centred match too. These
+runs were made on the output match before the series rppd at c2 (Lo 192 pH),
+with the model's cascade run outside the project before model/beglna.sv
+was merged.
+
+4 On the design as built
+------------------------
+
+With the series rppd at c2, Lo at 182 pH and model/beglna.sv in the
+project, the sign-off run (`signoff run signoff/beglna.toml`, extracted
+core) reads the figures below from the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21, macro (extracted core)
+     - Gain of the model
+     - Error
+   * - tt
+     - 14.833 dB
+     - 14.786 dB
+     - 0.047 dB
+   * - slow_hot
+     - 11.982 dB
+     - 11.960 dB
+     - 0.022 dB
+   * - slow_cold
+     - 15.608 dB
+     - 15.596 dB
+     - 0.012 dB
+   * - fast_cold
+     - 17.698 dB
+     - 17.614 dB
+     - 0.083 dB
+
+With the planted fault of the sign-off (Lo's digits swapped, 128 pH for
+182 pH), a run of the model bench on the patched copy read the model's gain
+at 9.70 dB at slow_hot and agreed with the transistors within 0.26 dB at
+every corner.
