@@ -15,11 +15,7 @@ beglna c2_port: resistance into c2 with the output match replaced by a port
 .subckt core_port rfin tc2 vdd vss iref en
 Xin    rfin  ti2   nb    vss  match_in
 Xamp   ti2   tc2   nb    nvdd vss  iref en stage
-
-Xtvdd  vdd   nvdd  vss swcpw len=100u z0=30
-XCdd   nvdd  vss   cap_cmim w=36.5u l=36.5u
-XRdd   nvdd  nddp  vss rppd w=4u l=0.35u
-XCddp  nddp  vss   cap_cmim w=73u l=73u
+Xsup   vdd   nvdd  vss  supply
 
 * ideal feed and block of the port
 Lfeed  tc2   nvdd  1u

@@ -18,10 +18,7 @@ Ren   enx   en   1k
 * ==============================================================================
 
 * supply line and decoupling
-Xtvdd vdd   nvdd 0 swcpw len=100u z0=30
-XCdd  nvdd  0    cap_cmim w=36.5u l=36.5u
-XRdd  nvdd  nddp 0 rppd w=4u l=0.35u
-XCddp nddp  0    cap_cmim w=73u l=73u
+Xsup   vdd   nvdd  0    supply
 
 * input: source behind the DC block, b1 fed from the bias node through Lp and Ls
 Rin   rfin  0    50

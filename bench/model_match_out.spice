@@ -7,6 +7,7 @@ beglna model_match_out: ABCD of the output match at 30 GHz
 .include ../ip/coil.spice
 .include ../ip/pad.spice
 .include ../ip/match_out.spice
+.include ../ip/supply.spice
 .include fixture.spice
 
 * ==============================================================================
@@ -17,10 +18,7 @@ beglna model_match_out: ABCD of the output match at 30 GHz
 * ideal ground, the block cascade read 0.64 dB more gain than the macro at
 * fast_cold.
 Xpkg   vdd   feed  0 package
-Xtvdd  vdd   nvdd  0 swcpw len=100u z0=30
-XCdd   nvdd  0     cap_cmim w=36.5u l=36.5u
-XRdd   nvdd  nddp  0 rppd w=4u l=0.35u
-XCddp  nddp  0     cap_cmim w=73u l=73u
+Xsup   vdd   nvdd  0    supply
 
 * ==============================================================================
 * Ports

@@ -7,6 +7,7 @@ beglna model_stage: Y of the biased stage at 30 GHz and its DC cubic
 .include ../ip/coil.spice
 .include ../ip/pad.spice
 .include ../ip/stage.spice
+.include ../ip/supply.spice
 .include fixture.spice
 
 Xpkg  vdd   feed 0 package
@@ -18,10 +19,7 @@ Ren   enx   en   1k
 * Supply line and decoupling, as in beglna
 * ==============================================================================
 
-Xtvdd  vdd   nvdd  0 swcpw len=100u z0=30
-XCdd   nvdd  0     cap_cmim w=36.5u l=36.5u
-XRdd   nvdd  nddp  0 rppd w=4u l=0.35u
-XCddp  nddp  0     cap_cmim w=73u l=73u
+Xsup   vdd   nvdd  0    supply
 
 * ==============================================================================
 * Bias tee, ports and feeds

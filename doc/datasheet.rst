@@ -54,10 +54,11 @@ ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
 lines, Ro, Rser and the remaining cap_cmim shorts stay outside the core as
 lumped models.
 
-The netlist is split into three blocks, each its own subcircuit: match_in
+The netlist is split into four blocks, each its own subcircuit: match_in
 (pad to the line before b1's access), stage (the terminal access, the
-straps, lna_core and Rser) and match_out (line, Lo, Ro, Cout, line and pad).
-The supply line and its decoupling sit at the top level, ip/beglna.spice.
+straps, lna_core and Rser), match_out (line, Lo, Ro, Cout, line and pad)
+and supply (the supply line and its decoupling). ip/beglna.spice connects
+them.
 
 2 Ports
 =======

@@ -62,7 +62,7 @@ at tt, and its D element moved from 0.366 - j0.173 to 0.321 - j0.203.
 
 bench/model_match_out.spice now returns the match's vdd through the
 package, supply line and decoupling of beglna, with an ideal DC block at
-port 1. The stage run keeps its own copy of the same network. The table
+port 1. The stage run uses the same supply subcircuit. The table
 gives the run with this change.
 
 .. list-table::

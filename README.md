@@ -92,7 +92,7 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 
 | Path | Contents |
 |------|----------|
-| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, lna_core (cascode, mirror, switches), swcpw (line ladder), coil, pad |
+| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, supply, lna_core (cascode, mirror, switches), swcpw (line ladder), coil, pad |
 | bench/ | ngspice testbenches, one a file, the block decks of the model's parameter run, and the supply and bias fixture |
 | meas/ | S-parameter, K, wake-up, ringing, tone and IP3 measurements on scikit-rf and NumPy |
 | model/ | the real-number SystemVerilog model, its testbenches, and params.tcl, which makes its parameters at each corner and compares it with the transistors |
