@@ -119,27 +119,6 @@ def plot_sparam(run, names, rows):
 # Stability
 # ==============================================================================
 
-def stability(network):
-    """Rollett K and Edwards-Sinsky mu, as meas.sparam computes them."""
-    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
-    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = network.stability
-        unilateral = s12 * s21 == 0
-        k[unilateral] = np.inf * np.sign((1 - abs(s11) ** 2) * (1 - abs(s22) ** 2))[unilateral]
-        mu = (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
-    return k, mu
-
-
-def agree(path, k, mu):
-    """Hold the plotted minima to the figures of meas.sparam over the same file."""
-    figures = sparam.measure(sparam.parser.parse_args([str(path), "--span", "0.1e9", "200e9"]))
-    for name, plotted in (("k_min", k.min()), ("mu_min", mu.min())):
-        if not math.isclose(plotted, figures[name], rel_tol=1e-12):
-            raise Missing(f"{path}: plotted {name} {plotted:.9g} differs from meas.sparam's {figures[name]:.9g}")
-
-
 def plot_stability(run, names, rows):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     lowest_k, lowest_mu = math.inf, math.inf
@@ -148,8 +127,7 @@ def plot_stability(run, names, rows):
         network = sparam.load(str(path))
         covers(network.f, 0.1e9, 200e9, path)
         inside = (network.f >= 0.1e9) & (network.f <= 200e9)
-        k, mu = (curve[inside] for curve in stability(network))
-        agree(path, k, mu)
+        k, _, mu = (curve[inside] for curve in sparam.stability(network))
         frequency = network.f[inside] / GHZ
         upper.plot(frequency, k, color=COLOURS[name], linewidth=1.2)
         lower.plot(frequency, mu, color=COLOURS[name], linewidth=1.2)

@@ -60,20 +60,13 @@ def select(frequency, low, high, what):
     return inside
 
 
-def measure(args):
-    network = load(args.file)
-    frequency = network.f
-    cover(frequency, args.f0, args.f0, "f0")
-    band = select(frequency, *args.band, "band")
-    span = select(frequency, *args.span, "span")
-
+def stability(network):
+    """Rollett K, the S-matrix determinant and Edwards-Sinsky mu at every point."""
     s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
     s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
 
     with np.errstate(divide="ignore", invalid="ignore"):
-        db = network.s_db
-
         # skrf gives +inf wherever S12 S21 = 0, so the sign of the numerator,
         # (1 - |S11|^2)(1 - |S22|^2) there, is put back.
         k = network.stability
@@ -81,15 +74,29 @@ def measure(args):
         k[unilateral] = np.inf * np.sign((1 - abs(s11) ** 2) * (1 - abs(s22) ** 2))[unilateral]
 
         mu = (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
+    return k, delta, mu
 
-        return {
-            "s21_db":     float(np.interp(args.f0, frequency, db[:, 1, 0])),
-            "s11_max_db": float(db[band, 0, 0].max()),
-            "s22_max_db": float(db[band, 1, 1].max()),
-            "k_min":      float(k[span].min()),
-            "delta_max":  float(abs(delta[span]).max()),
-            "mu_min":     float(mu[span].min()),
-        }
+
+def measure(args):
+    network = load(args.file)
+    frequency = network.f
+    cover(frequency, args.f0, args.f0, "f0")
+    band = select(frequency, *args.band, "band")
+    span = select(frequency, *args.span, "span")
+
+    # a zero S-parameter reads as -inf dB, without a warning
+    with np.errstate(divide="ignore"):
+        db = network.s_db
+    k, delta, mu = stability(network)
+
+    return {
+        "s21_db":     float(np.interp(args.f0, frequency, db[:, 1, 0])),
+        "s11_max_db": float(db[band, 0, 0].max()),
+        "s22_max_db": float(db[band, 1, 1].max()),
+        "k_min":      float(k[span].min()),
+        "delta_max":  float(abs(delta[span]).max()),
+        "mu_min":     float(mu[span].min()),
+    }
 
 
 if __name__ == "__main__":
