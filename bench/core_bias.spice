@@ -18,29 +18,20 @@ Ren   enx   en   1k
 * ==============================================================================
 
 * supply line and decoupling
-Xsup   vdd   nvdd  0    supply
+Xsup  vdd   nvdd 0    supply
 
-* input: source behind the DC block, b1 fed from the bias node through Lp and Ls
+* input: source and match, b1 fed from the bias node through Lp and Ls
 Rin   rfin  0    50
-XCin  rfin  na   cap_cmim w=24.9u l=24.9u
-XLp   na    nb   0 coil ind=164p cp=8f
-XLs   na    ls1  0 coil ind=33.5p cp=3f
-Xtli2 ls1   ti2  0 swcpw len=30u
+Xin   rfin  ti2  nb   0 match_in
 Xab1  ti2   b1   access
-XCb1  nb    0    cap_cmim w=36.5u l=36.5u
-XRdb  nb    ndb  0 rppd w=4u l=0.4u
-XCdb  ndb   0    cap_cmim w=36.5u l=36.5u
 
 * emitter and Cb2's plate to ground
 Xae1  e1    0    access
 Xagb2 gb2   0    access
 
-* output: Lo and Ro to the supply, Cout into 50 ohm
+* output: match and 50 ohm load
 Xac2  c2    tc2  access
-Xtlo1 tc2   no   0 swcpw len=30u
-XLo   no    nvdd 0 coil ind=246p cp=10f
-XRo   no    nvdd 0 rppd w=2u l=3.3u
-XCout no    rfout cap_cmim w=7.91u l=7.91u
+Xout  tc2   rfout nvdd 0 match_out
 Rout  rfout 0    50
 
 Xdut  b1 e1 c2 gb2 nb nvdd 0 iref en lna_core

@@ -39,7 +39,7 @@ Xout   out   rfout nvdd  0    match_out
 Rout   rfout 0     50
 
 .control
-save v(en) v(xpkg.src) i(l.xout.xlo.l1) i(v.xpkg.vpin) i(v.xbias.vref)
+save v(en) v(xpkg.src) i(l.xout.xlo.xl1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
 tran 20p 160n 0 20p
 
 * ==============================================================================
@@ -64,6 +64,6 @@ print idd_on_a
 
 set wr_singlescale
 set wr_vecnames
-wrdata model_wake.txt v(en) i(l.xout.xlo.l1)
+wrdata model_wake.txt v(en) i(l.xout.xlo.xl1.l1)
 .endc
 .end

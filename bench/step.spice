@@ -19,11 +19,11 @@ Rout  rfout 0    50
 Xdut  rfin rfout vdd 0 iref en beglna
 
 .control
-save i(l.xdut.xout.xlo.l1)
+save i(l.xdut.xout.xlo.xl1.l1)
 tran 10p 100n 0 10p
 
 * Q2 collector current in the output coil
-let ic2 = -i(l.xdut.xout.xlo.l1)
+let ic2 = -i(l.xdut.xout.xlo.xl1.l1)
 
 let ic_before = -1
 let ic_after  = -1

@@ -21,7 +21,7 @@ Xdut  rfin rfout vdd 0 iref en beglna
 .control
 save v(en) v(xdut.xamp.e1) v(xdut.xamp.xcore.c1) v(xdut.xamp.c2) v(xpkg.src)
 save v(xdut.xamp.xcore.hc) v(xdut.xamp.xcore.hel) v(xdut.xamp.xcore.htop)
-save i(l.xdut.xout.xlo.l1) i(l.xdut.xamp.xae1.l1) i(l.xdut.xamp.xab1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
+save i(l.xdut.xout.xlo.xl1.l1) i(l.xdut.xamp.xae1.l1) i(l.xdut.xamp.xab1.l1) i(v.xpkg.vpin) i(v.xbias.vref)
 tran 20p 260n 0 20p
 
 * ==============================================================================
@@ -43,7 +43,7 @@ let vrhc = v(xdut.xamp.xcore.htop) - v(xdut.xamp.xcore.hc)
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) i(l.xdut.xout.xlo.l1) ic1 vce1 vce2 vceh vrhc
+wrdata wake.txt v(en) i(l.xdut.xout.xlo.xl1.l1) ic1 vce1 vce2 vceh vrhc
 
 * ==============================================================================
 * Power, enabled

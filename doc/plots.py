@@ -214,9 +214,9 @@ def coil_column(path):
             header = handle.readline().split()
     except OSError as error:
         raise Missing(f"cannot read {path}: {error.strerror}")
-    found = [name for name in header if name.endswith("xlo.l1)")]
+    found = [name for name in header if name.endswith("xlo.xl1.l1)")]
     if len(found) != 1:
-        raise Missing(f"{path}: {len(found)} columns end in xlo.l1), not one")
+        raise Missing(f"{path}: {len(found)} columns end in xlo.xl1.l1), not one")
     return found[0]
 
 

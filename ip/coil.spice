@@ -1,20 +1,13 @@
 * ------------------------------------------------------------------------------
-* coil.spice   matching coil as a two-section lumped ladder
+* coil.spice   matching coil as a shorted S-CPW stub
 * ------------------------------------------------------------------------------
 *
-* R = w0 ind/q at 30 GHz. The winding capacitance cp to the ground plane is split
-* a quarter at each end and a half at the middle node.
+* A coil is a stub of the line's cross-section, its far end on an RF short.
+* A shorted stub of line Q q0 and electrical length bl reads a Q of
+* q0 sin(2 bl)/(2 bl) at its input, so the line's Q is raised by the inverse
+* to give the coil the Q of 10 at 30 GHz that every coil is held to.
 
-.subckt coil a b vss ind=200p q=10 cp=10f
-
-.param f0   = 30e9
-.param rtot = {6.2832*f0*ind/q}
-
-XC1 a   vss cparasitic c={cp/4}
-L1  a   n1a {ind/2}
-XR1 n1a m   Rparasitic R={rtot/2}
-XC2 m   vss cparasitic c={cp/2}
-L2  m   n2a {ind/2}
-XR2 n2a b   Rparasitic R={rtot/2}
-XC3 b   vss cparasitic c={cp/4}
+.subckt coil a b vss len=300u q=10
+.param bl = {6.2832*30e9*sqrt(scpw_eeff)/2.998e8*len}
+XL1 a b vss swcpw len={len} q={q*2*bl/sin(2*bl)}
 .ends coil

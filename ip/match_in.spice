@@ -16,15 +16,15 @@ Xtli1  pi1   ti1   vss swcpw len=100u
 * with Ls and Lp to bring S11's minimum back up towards 30 GHz
 XCin   ti1   na    cap_cmim w=29u l=29u
 
-* shunt coil, lifts the base resistance to 50 ohm with Ls. 150 pH rather
-* than 164 pH costs about 0.2 dB of noise figure at slow_hot, but holds S11
-* over the mismatch seeds at slow_hot.
-XLp    na    nb    vss coil ind=150p cp=8f
+* shunt coil, an S-CPW stub shorted by Cb1, lifts the base resistance to
+* 50 ohm with Ls. 306 um reads 150 pH at 30 GHz; 164 pH would gain about
+* 0.2 dB of noise figure at slow_hot but lose S11 over the mismatch seeds.
+XLp    na    nb    vss coil len=306u
 
-* series coil, leaves the base just capacitive for Lp to tune out. The
-* access and the drawn b1 straps already carry about 21 pH, so 6 pH is left.
-XLs    na    ls1   vss coil ind=6p cp=3f
-Xtli2  ls1   out   vss swcpw len=30u
+* series coil, the line on to the stage. It leaves the base just capacitive
+* for Lp to tune out, and the access and drawn b1 straps already carry about
+* 21 pH, so it is 30 um of line and 13.5 um (6 pH) of coil.
+XLs    na    out   vss swcpw len=43.5u
 
 * cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
 * resonance of Lp with Cb1 near 9 GHz

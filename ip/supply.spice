@@ -4,8 +4,8 @@
 
 .subckt supply vdd nvdd vss
 
-* wide 30 ohm line from the supply pad
-Xtvdd  vdd   nvdd  vss swcpw len=100u z0=30
+* line from the supply pad, in the same cross-section as the RF lines
+Xtvdd  vdd   nvdd  vss swcpw len=100u
 
 * 2 pF local decoupling, damped by 40 ohm and 8 pF against the package's 1 nH
 XCdd   nvdd  vss   cap_cmim w=36.5u l=36.5u

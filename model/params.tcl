@@ -194,7 +194,7 @@ set macro     [simulate model_macro     {vdd_v freq_hz s21_db} 1]
 # ==============================================================================
 
 set status [catch {exec python3 -m meas.wake [file join $dir model_wake.txt] \
-                       --current i(l.xout.xlo.l1) --enable v(en) \
+                       --current i(l.xout.xlo.xl1.l1) --enable v(en) \
                        --vdd $corner(vdd) --off 2>@1} output]
 if {$status} {
     fail "meas.wake: $output"
