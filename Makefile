@@ -142,12 +142,13 @@ crossings: deps
 # Datasheet
 # ==============================================================================
 
-# plots and the characteristics table from a sign-off run's folder
+# plots, the characteristics table and the budget from a sign-off run's folder
 SPEC_RUN ?= build/signoff/beglna/spec
 
 plots: deps
 	$(PYTHON) doc/plots.py $(SPEC_RUN)
 	$(PYTHON) doc/characteristics.py $(SPEC_RUN)
+	$(PYTHON) doc/budget.py $(SPEC_RUN)
 
 clean:
 	rm -rf build

@@ -504,3 +504,14 @@ The core's pins are listed below.
      - Metal4
      - right edge
      - en port
+
+12 Gain and noise budget
+========================
+
+The table below breaks the macro's gain and noise figure at 30 GHz down by
+block at each corner, beside the typical budget that the design started
+from. Its figures come from the model testbench on the extracted core in the
+run that the table's title names, and the losses of the two matches from
+their own block testbenches.
+
+.. include:: budget.rst
