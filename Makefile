@@ -26,7 +26,7 @@ MODEL_CASE   := tests/cases/model_params_tt.txt
 MODEL_TT     := build/model_tt/spec/model/tt/beglna_params.txt
 MODEL_PARAMS ?= $(MODEL_TT)
 
-.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings plots clean
+.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em plots clean
 
 all: deps typical
 
@@ -137,6 +137,21 @@ linearity: $(MODEL_PARAMS)
 # shortest benches at the crossing corners outside the locked four, kept in runs/
 crossings: deps
 	tclsh crossings/run.tcl
+
+# field-solver runs of the S-CPW lines and coils, kept in runs/ with their
+# failures; Palace and its model builder live in a virtual environment of
+# their own, because nothing else needs them
+EM_VENV := build/em-venv
+
+$(EM_VENV)/installed: em/requirements.txt
+	rm -rf $(EM_VENV)
+	$(PYTHON) -m venv $(EM_VENV)
+	$(EM_VENV)/bin/pip install --quiet --disable-pip-version-check -r em/requirements.txt
+	touch $@
+
+em: deps $(EM_VENV)/installed
+	@mkdir -p runs
+	tclsh em/run.tcl
 
 # ==============================================================================
 # Datasheet

@@ -14,10 +14,10 @@ Xtlo1  in    no    vss swcpw len=30u
 * the mismatch seeds.
 XLo    no    vdd   vss coil len=377u
 
-* about 320 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every
+* about 345 ohm lowers the node's Q so S22 holds from 28 to 32 GHz at every
 * corner and over the mismatch seeds. The series rppd at c2 carries part of
 * the damping.
-XRo    no    vdd   vss rppd w=2u l=2.2u
+XRo    no    vdd   vss rppd w=2u l=2.4u
 
 * 160 fF series arm of the shunt-L match to 50 ohm. The pad line is kept
 * short (35 um), because a longer one narrows the band further.
