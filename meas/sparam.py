@@ -13,6 +13,10 @@ parser.add_argument("--f0", type=number, default=30e9)
 parser.add_argument("--band", type=number, nargs=2, default=(28e9, 32e9), metavar=("LO", "HI"))
 parser.add_argument("--span", type=number, nargs=2, default=(0.1e9, 60e9), metavar=("LO", "HI"))
 
+# Below about 1 GHz the DC blocks make both ports almost fully reflective and
+# mu tends to 1 from above, so its minimum is also taken above this frequency.
+MU_ABOVE_HZ = 1e9
+
 
 def load(path):
     try:
@@ -83,6 +87,9 @@ def measure(args):
     cover(frequency, args.f0, args.f0, "f0")
     band = select(frequency, *args.band, "band")
     span = select(frequency, *args.span, "span")
+    above = span & (frequency > MU_ABOVE_HZ)
+    if not above.any():
+        raise Fault(f"no frequency point in the span above {MU_ABOVE_HZ:g} Hz")
 
     # a zero S-parameter reads as -inf dB, without a warning
     with np.errstate(divide="ignore"):
@@ -96,6 +103,7 @@ def measure(args):
         "k_min":      float(k[span].min()),
         "delta_max":  float(abs(delta[span]).max()),
         "mu_min":     float(mu[span].min()),
+        "mu_min_1g":  float(mu[above].min()),
     }
 
 

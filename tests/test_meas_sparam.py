@@ -51,7 +51,8 @@ def figures(*args):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {"s21_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "mu_min"}
+    assert set(values) == {"s21_db", "s11_max_db", "s22_max_db", "k_min", "delta_max",
+                           "mu_min", "mu_min_1g"}
     return {name: float(value) for name, value in values.items()}
 
 
@@ -187,6 +188,50 @@ def test_k_minimum_early_or_late(tmp_path, dip):
 
 
 # ==============================================================================
+# Mu above 1 GHz
+# ==============================================================================
+
+# Away from a dip S12 = 0.01, so det S = 0.23 and mu = 0.75 / 0.405. In the dip
+# S12 = 0.25 and mu = 2/3, as in test_potentially_unstable_two_port.
+MU_FLAT = 0.75 / 0.405
+MU_DIP  = 2 / 3
+
+
+def dipped(tmp_path, inside):
+    s = constant(0.5, 2, 0.01, 0.5)
+    s[inside, 0, 1] = 0.25
+    return write_s2p(tmp_path / "dip.s2p", FREQUENCY, s)
+
+
+@pytest.mark.parametrize("low, high", [(0.1e9, 0.1e9), (0.1e9, 0.9e9), (1e9, 1e9)],
+                         ids=["first_point", "below", "at_1ghz"])
+def test_mu_dip_below_1ghz(tmp_path, low, high):
+    result = figures(dipped(tmp_path, (FREQUENCY >= low - 1) & (FREQUENCY <= high + 1)))
+    assert result["mu_min"] == pytest.approx(MU_DIP, rel=1e-5)
+    assert result["mu_min_1g"] == pytest.approx(MU_FLAT, rel=1e-5)
+    assert result["mu_min"] < result["mu_min_1g"]
+
+
+@pytest.mark.parametrize("low, high", [(1.1e9, 1.1e9), (5e9, 6e9), (60e9, 60e9), (0.5e9, 2e9)],
+                         ids=["just_above", "mid", "last_point", "across"])
+def test_mu_dip_above_1ghz(tmp_path, low, high):
+    result = figures(dipped(tmp_path, (FREQUENCY >= low - 1) & (FREQUENCY <= high + 1)))
+    assert result["mu_min"] == pytest.approx(MU_DIP, rel=1e-5)
+    assert result["mu_min_1g"] == result["mu_min"]
+
+
+def test_mu_above_1ghz_within_the_span(tmp_path):
+    # S12 = 0.1 at 40 GHz gives det S = 0.05 and mu = 0.75 / 0.675 there.
+    s = constant(0.5, 2, 0.01, 0.5)
+    s[FREQUENCY < 1e9, 0, 1] = 0.25
+    s[np.isclose(FREQUENCY, 55e9), 0, 1] = 0.25
+    s[np.isclose(FREQUENCY, 40e9), 0, 1] = 0.1
+    result = figures(write_s2p(tmp_path / "dip.s2p", FREQUENCY, s), "--span", 10e9, 50e9)
+    assert result["mu_min"] == pytest.approx(0.75 / 0.675, rel=1e-5)
+    assert result["mu_min_1g"] == result["mu_min"]
+
+
+# ==============================================================================
 # Refusals
 # ==============================================================================
 
@@ -241,6 +286,12 @@ def test_span_not_covered(tmp_path, low, high):
     keep = (FREQUENCY >= low) & (FREQUENCY <= high)
     path = write_s2p(tmp_path / "short.s2p", FREQUENCY[keep], constant(0.1, 2, 0.01, 0.1)[keep])
     refused(path)
+
+
+@pytest.mark.parametrize("high", [0.5e9, 1e9])
+def test_span_without_a_point_above_1ghz(tmp_path, high):
+    path = write_s2p(tmp_path / "ok.s2p", FREQUENCY, constant(0.1, 2, 0.01, 0.1))
+    assert "above 1e+09 Hz" in refused(path, "--span", 0.1e9, high)
 
 
 @pytest.mark.parametrize("option", [("--band", 32e9, 28e9), ("--band", 27e9, 61e9),
