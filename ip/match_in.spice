@@ -26,9 +26,10 @@ XLp    na    nb    vss coil ind=150p cp=8f
 XLs    na    ls1   vss coil ind=6p cp=3f
 Xtli2  ls1   out   vss swcpw len=30u
 
-* cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
-* resonance of Lp with Cb1 near 9 GHz
+* cold end of Lp: 2 pF RF short, and a 10 ohm, 2 pF damper against the
+* resonance of Lp with Cb1 near 9 GHz, close to sqrt(Lp/Cb1) of 8.7 ohm. Less
+* would damp the 13 GHz mode of a shorted input further but adds loss at 30 GHz.
 XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
-XRdb   nb    ndb   vss rppd w=4u l=0.4u
+XRdb   nb    ndb   vss rppd w=20u l=0.5u
 XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
 .ends match_in
