@@ -26,9 +26,10 @@ XLp    na    nb    vss coil len=306u
 * 21 pH, so it is 30 um of line and 13.5 um (6 pH) of coil.
 XLs    na    out   vss swcpw len=43.5u
 
-* cold end of Lp: 2 pF RF short, and a 43 ohm, 2 pF damper against the
-* resonance of Lp with Cb1 near 9 GHz
+* cold end of Lp: 2 pF RF short, and a 10 ohm, 2 pF damper against the
+* resonance of Lp with Cb1 near 9 GHz, close to sqrt(Lp/Cb1) of 8.7 ohm. Less
+* would damp the 13 GHz mode of a shorted input further but adds loss at 30 GHz.
 XCb1   nb    vss   cap_cmim w=36.5u l=36.5u
-XRdb   nb    ndb   vss rppd w=4u l=0.4u
+XRdb   nb    ndb   vss rppd w=20u l=0.5u
 XCdb   ndb   vss   cap_cmim w=36.5u l=36.5u
 .ends match_in
