@@ -26,7 +26,7 @@ MODEL_CASE   := tests/cases/model_params_tt.txt
 MODEL_TT     := build/model_tt/spec/model/tt/beglna_params.txt
 MODEL_PARAMS ?= $(MODEL_TT)
 
-.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em plots clean
+.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
 
 all: deps typical
 
@@ -152,6 +152,11 @@ $(EM_VENV)/installed: em/requirements.txt
 em: deps $(EM_VENV)/installed
 	@mkdir -p runs
 	tclsh em/run.tcl
+
+# the sparam, noise and wake rows at tt and slow_hot with each ladder at the
+# Q of runs/em.txt, kept in runs/
+em-rows: deps gds
+	tclsh em/rows.tcl
 
 # ==============================================================================
 # Datasheet

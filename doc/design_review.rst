@@ -561,7 +561,106 @@ The findings were answered as follows before the change was built.
        fault swaps two digits of 182 pH into 128 pH
      - model_gain, model_s21 and the fault lo_value_typo
 
-6 Status
+6 Review of the macro as signed off, and of the plan beyond it
+==============================================================
+
+The macro as signed off was read as a designer would: its netlists, the
+extracted lna_core, the layout script, the pending list and the sweeps of
+the sign-off run. R15 to R17 come from that reading. The plan beyond the
+specification (the lines and coils solved by EM, the whole macro drawn, a
+low-power mode) was then given with the specification to one reviewer who
+had no part in it, who worked failing cases by hand from the kit's files.
+E1 to E5 are its findings, each checked before the plan was changed. E2, E3
+and E5 belong to the steps that draw the macro and add the low-power mode,
+and stay open until those steps are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - The dampers Rdb (rppd 4 x 0.4 um) and Rdd (4 x 0.35 um) were under
+       the kit's shortest rppd (0.5 um), so neither could be drawn as
+       simulated.
+     - moderate
+     - Sized again for their damping. Rdb is 20 x 0.5 um (10 ohm, near
+       sqrt(Lp/Cb1) of 8.7 ohm); Rdd is 14 x 0.5 um (14 ohm, 0.61
+       sqrt(L/C) of the 1.03 nH of package and line against Cdd, with a
+       damper capacitor four times Cdd). The supply node's impedance peak
+       fell from 31 to 34 ohm to 16.7 to 18.2 ohm over the corners. Both
+       load the cold ends of Lp and Lo at 30 GHz, which cost 0.13 to
+       0.19 dB of S21 and 0.05 dB of noise figure; the output match was
+       centred again for it (the note on the S-CPW stubs).
+     - the rows mu, open_short and bias_loop at every corner; make
+       crossings
+   * - R16
+     - mu's minimum from 0.1 to 60 GHz is decided at 0.1 GHz by the DC
+       blocks and shows no margin.
+     - minor
+     - sparam and sparam_wide print mu_min_1g, mu's minimum above 1 GHz,
+       beside mu_min; the rows stay as they are. It reads 1.0008 to
+       1.0016, because mu is still climbing out of the DC blocks' region
+       just above 1 GHz. The 5.3 GHz dip at fast_cold came from the supply
+       damper, not from Lp against Cb1 (a change of Rdb moved it from
+       1.0209 to 1.0211), and is gone at the new Rdd.
+     - the sparam and sparam_wide figures
+   * - R17
+     - No document broke the gain and noise down by block as built.
+     - minor
+     - The datasheet's gain and noise budget by block at the four corners,
+       generated from the model bench's block figures by doc/budget.py,
+       beside the plan's budget.
+     - the model bench's block figures in the sign-off run
+   * - E1
+     - T(long) T(short)^-1 keeps the ports as a similarity transform, so
+       gamma taken from acosh(A) reads eeff 7.44 and Q 8.53 for a 45 ohm,
+       eeff 10, Q 10 line with 3 fF at each port.
+     - serious
+     - meas/em.py takes gamma from acosh((A + D)/2) and prints |A - D| as
+       the port check. The lines are solved at 50 and 400 um, at point
+       frequencies, and a Q is accepted only where it moves under 5%
+       between refined cell sizes of 2 and 3 um. Z0 = sqrt(B/C) of the
+       product keeps a second-order term of the port transition, which
+       moves G' by up to 2% in the tests.
+     - tests/test_meas_em.py (known lines between known unequal ports);
+       the mesh check in runs/em.txt
+   * - E2
+     - A switch in the second reference transistor's emitter leaves the
+       low-power mirror near 16:1.5.
+     - serious
+     - Open. It belongs to the low-power mode, which is not built yet.
+     - none yet
+   * - E3
+     - The kit's slit rule sits in its density deck, which a macro that
+       leaves fill to the chip cannot pass, so a solid ground would pass
+       the sign-off's DRC.
+     - serious
+     - Open for the drawn macro. The EM structures keep every plate under
+       35 um in one direction, so the rule does not apply to them.
+     - none yet
+   * - E4
+     - Four-section ladders cannot follow the drawn stubs to 200 GHz: a
+       350 um stub opens near 68 GHz and shorts again near 135 GHz.
+     - moderate
+     - Every line and coil is a twelve-section ladder, each section under
+       47 um for lines up to 564 um. The coils are shorted stubs of their
+       drawn lengths, Ls a two-port line, and each coil's ladder is set
+       beside its solve at 30, 68, 135 and 200 GHz.
+     - k_wide and mu_wide at every corner; tests/test_ladders.py; the
+       coil table of runs/em.txt
+   * - E5
+     - A leaf's row and DRC cannot see a poor strap or a missing ground
+       via, because Magic extracts capacitance only.
+     - moderate
+     - Open for the drawn macro.
+     - none yet
+
+7 Status
 ========
 
 Every covering row above was met in `signoff run signoff/beglna.toml` on

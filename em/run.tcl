@@ -44,19 +44,6 @@ proc note {text} {
 # Solves
 # ==============================================================================
 
-# Total resident memory of every Palace rank, sampled each second while a
-# solve runs, because one rank's peak says little about the machine's.
-proc sample {} {
-    global peak_kb running
-    if {!$running} return
-    if {![catch {exec ps -C palace-real -o rss=} text]} {
-        set total 0
-        foreach value $text { incr total $value }
-        if {$total > $peak_kb} { set peak_kb $total }
-    }
-    after 1000 sample
-}
-
 proc finished {channel} {
     global running log
     if {[eof $channel]} {
@@ -69,7 +56,7 @@ proc finished {channel} {
 }
 
 proc solve {name structure ports cell freqs} {
-    global python palace ranks work peak_kb running log root
+    global python palace ranks work running log root
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir $folder
@@ -87,24 +74,34 @@ proc solve {name structure ports cell freqs} {
     }
 
     set start [clock milliseconds]
-    set peak_kb 0
     set running 1
     set log [open [file join $folder palace.log] w]
+    cd $folder
     set channel [open "|[list $palace -np $ranks config.json] 2>@1" r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finished $channel]
-    cd $folder
-    sample
     while {$running == 1} { vwait running }
     cd $root
     set minutes [expr {([clock milliseconds] - $start) / 60000.0}]
-    set usage [format "%s, %.1f min, %.1f GB peak on %d ranks" $drawn $minutes [expr {$peak_kb / 1048576.0}] $ranks]
+
+    # Palace's own high-water mark of the memory of all ranks
+    set text [exec cat [file join $folder palace.log]]
+    set memory "no memory report"
+    set gigabytes 0
+    if {[regexp {Peak Memory[^\n]*\n=+\n(?:[^\n]*\n)*?-+\nTotal\s+\S+\s+\S+\s+([0-9.]+)([KMG])} $text -> value unit]} {
+        set gigabytes [expr {$value * [dict get {K 1e-6 M 1e-3 G 1.0} $unit]}]
+        set memory [format "%.1f GB peak" $gigabytes]
+    }
+    set usage [format "%s, %.1f min, %s on %d ranks" $drawn $minutes $memory $ranks]
 
     set csv [file join $folder output $name port-S.csv]
-    if {$running != 0 || ![file exists $csv]} {
+    if {$running != 0 || ![file exists $csv] || $memory eq "no memory report"} {
         return [list 0 "palace failed ($usage), see [file join $folder palace.log]"]
     }
-    return [list 1 $usage $csv]
+    if {$minutes > 20 || $gigabytes > 16} {
+        return [list 1 "$usage, OVER the budget of 20 min and 16 GB a solve" $csv 1]
+    }
+    return [list 1 $usage $csv 0]
 }
 
 # ==============================================================================
@@ -199,6 +196,7 @@ foreach run $runs {
     set outcome [solve $name $structure $ports $cell $freqs]
     if {[lindex $outcome 0]} {
         dict set result $name [lindex $outcome 2]
+        incr failed [lindex $outcome 3]
         note [format "%-16s cell %g um: %s" $name $cell [lindex $outcome 1]]
     } else {
         incr failed
@@ -223,6 +221,17 @@ if {[dict exists $result line_50] && [dict exists $result line_400]} {
                 $f $z0 $z0i $eeff $r $l [expr {$g * 1e3}] $c $q $check]
         }
         set cross $values
+
+        # Series arm of the 50 um line against 50 um of the extracted line:
+        # what is left is the two port transitions of the test structure.
+        set arm [figure [figures coil [dict get $result line_50] --f0 30e9] l_ph]
+        set z0 [figure $values z0_ohm_30ghz]
+        set omega [expr {2 * 3.14159265358979 * 30e9}]
+        set beta [expr {$omega * sqrt([figure $values eeff_30ghz]) / 299792458.0}]
+        set ideal [expr {$z0 * sin($beta * 50e-6) / $omega * 1e12}]
+        set port_ph [expr {($arm - $ideal) / 2}]
+        note [format "port transition at 30 GHz: %.1f pH each (series arm of line_50 %.1f pH, of 50 um of line %.1f pH)" \
+            $port_ph $arm $ideal]
     } message]} {
         incr failed
         note "FAILED $message"
@@ -277,6 +286,13 @@ foreach {name instance file ports} {
         set model  [ladder $name $instance $file $ports $wide]
         note [format "%s (%s, %d-port): L %.1f pH, Q %.2f at 30 GHz" $name $instance $ports \
             [figure $values l_ph] [figure $values q]]
+        if {[info exists port_ph]} {
+            set lre [lindex $model 0]
+            set lim [lindex $model 1]
+            note [format "  without its %d port transition(s) L %.1f pH; ladder L %.1f pH, Q %.2f" $ports \
+                [expr {[figure $values l_ph] - $ports * $port_ph}] \
+                [expr {$lim / (2 * 3.14159265358979 * 30e9) * 1e12}] [expr {$lim / $lre}]]
+        }
         foreach f $wide {re im} $model {
             note [format "  %5g GHz  solve %8.2f %+9.2fj   ladder %8.2f %+9.2fj" $f \
                 [figure $values z_re_ohm_${f}ghz] [figure $values z_im_ohm_${f}ghz] $re $im]

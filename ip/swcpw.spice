@@ -9,15 +9,16 @@
 * DC path to the ground plane, which would load the bias nodes.
 *
 * z0 and eeff are the field solver's figures at 30 GHz for the drawn
-* cross-section (runs/em.txt, written by make em). q stays at the 10 of the
-* specification; the solver's Q is recorded beside it in runs/em.txt.
+* cross-section, from the run of make em kept in runs/em.txt. q stays at the
+* 10 of the specification; the solver's Q (13.8 at 30 GHz) is recorded
+* beside it there.
 *
 * Twelve T sections keep each under 47 um, a tenth of a wavelength at 200 GHz,
 * for any line up to 564 um, so that the ladder follows a stub through its
 * open and short resonances up to 200 GHz.
 
-.param scpw_z0   = 45.0
-.param scpw_eeff = 8.745
+.param scpw_z0   = 45.03
+.param scpw_eeff = 8.762
 
 .subckt swcpw a b vss len=100u z0={scpw_z0} eeff={scpw_eeff} q=10 tand=0.005
 

@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# rows.tcl   macro rows with each ladder at its field-solver Q
+# ------------------------------------------------------------------------------
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set em     [file join $root runs em.txt]
+set record [file join $root runs em_rows.txt]
+set copy   [file join $root build em_rows tree]
+set benches {sparam noise wake}
+set corners {tt slow_hot}
+
+cd $root
+
+proc fail {message} {
+    puts stderr "em rows: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path r} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ==============================================================================
+# Q of each ladder from the field-solver record
+# ==============================================================================
+
+set text [slurp $em]
+if {![regexp -line {^# every run and figure made$} $text]} {
+    fail "$em is not a complete record of make em"
+}
+if {![regexp -line {^\s+30\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+\s*$} $text -> line_q]} {
+    fail "$em holds no 30 GHz row of the cross-section"
+}
+set coil_q [dict create]
+foreach {name instance} {coil_lp XLp coil_lo XLo coil_ls XLs} {
+    if {![regexp -line "^$name \\($instance, \\d-port\\): L \\S+ pH, Q (\\S+) at 30 GHz$" $text -> q]} {
+        fail "$em holds no Q of $name"
+    }
+    dict set coil_q $instance $q
+}
+
+# ==============================================================================
+# Copy of the design with the solver's Q
+# ==============================================================================
+
+file delete -force [file dirname $copy]
+file mkdir $copy
+foreach entry {ip bench meas signoff model Makefile} {
+    file copy [file join $root $entry] [file join $copy $entry]
+}
+file mkdir [file join $copy build]
+file copy [file join $root build gds] [file join $copy build gds]
+
+set path [file join $copy ip swcpw.spice]
+set netlist [slurp $path]
+if {[regsub {(\.subckt swcpw [^\n]*) q=10 } $netlist "\\1 q=$line_q " netlist] != 1} {
+    fail "no q=10 on the swcpw subcircuit line"
+}
+spit $path $netlist
+
+foreach {instance file} {XLp match_in.spice XLo match_out.spice XLs match_in.spice} {
+    set path [file join $copy ip $file]
+    set netlist [slurp $path]
+    set q [dict get $coil_q $instance]
+    if {[regsub -line "^($instance\\s.*\\slen=\\S+)\\s*$" $netlist "\\1 q=$q" netlist] != 1} {
+        fail "no $instance with a len= in ip/$file"
+    }
+    spit $path $netlist
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+proc simulate {tree bench corner} {
+    set folder [file join $tree build rows ${bench}_$corner]
+    set status [catch {exec sh -c "cd [list $tree] && signoff sim signoff/beglna.toml $bench --corner $corner --samples 0 --out [list $folder]" 2>@1} out]
+    set kept {}
+    foreach row [split $out \n] {
+        if {[regexp "^$bench $corner\[ :\]" $row] || [regexp {^row } $row]} {
+            lappend kept $row
+        }
+    }
+    if {$status || [llength $kept] == 0} {
+        lappend kept "FAILED: signoff sim exited with an error or printed no figure: [string range $out 0 400]"
+        return [list 0 $kept]
+    }
+    return [list 1 $kept]
+}
+
+set lines [list \
+    "# runs/em_rows.txt, written by make em-rows (tclsh em/rows.tcl)" \
+    "# The sparam, noise and wake rows at tt and slow_hot on the extracted core, first with every ladder" \
+    "# at the Q that runs/em.txt gives it, then as signed off (Q of 10). Mismatch seeds are left out." \
+    "# Q from runs/em.txt: lines $line_q, Lp [dict get $coil_q XLp], Lo [dict get $coil_q XLo], Ls [dict get $coil_q XLs]" \
+    ""]
+set failed 0
+foreach {title tree} [list "== field-solver Q" $copy "== Q of 10, as signed off" $root] {
+    lappend lines $title
+    foreach bench $benches {
+        foreach corner $corners {
+            lassign [simulate $tree $bench $corner] ok kept
+            if {!$ok} { incr failed }
+            lappend lines {*}$kept
+            puts [join $kept \n]
+        }
+    }
+    lappend lines ""
+}
+set missed [llength [lsearch -all -regexp $lines {^row .*, missed}]]
+lappend lines "# $missed rows missed, $failed runs failed"
+spit $record "[join $lines \n]\n"
+exit [expr {$failed ? 1 : 0}]
