@@ -151,7 +151,7 @@ $(EM_VENV)/installed: em/requirements.txt
 
 em: deps $(EM_VENV)/installed
 	@mkdir -p runs
-	tclsh em/run.tcl
+	@tclsh em/run.tcl; status=$$?; tclsh em/drc.tcl || status=1; exit $$status
 
 # the sparam, noise and wake rows at tt and slow_hot with each ladder at the
 # Q of runs/em.txt, kept in runs/

@@ -82,11 +82,25 @@ foreach {instance file} {XLp match_in.spice XLo match_out.spice XLs match_in.spi
 # Runs
 # ==============================================================================
 
+# Rows that the specification judges at one corner only, which a run at
+# another corner would print against the wrong corner
+set single [dict create]
+foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} [slurp [file join $root signoff beglna.limits.toml]]] \x01] 1 end] {
+    if {[regexp -line {^name\s*=\s*"(\S+)"} $block -> row] && [regexp -line {^corners\s*=\s*\[\s*"(\S+)"\s*\]} $block -> only]} {
+        dict set single $row $only
+    }
+}
+
 proc simulate {tree bench corner} {
+    global single
     set folder [file join $tree build rows ${bench}_$corner]
     set status [catch {exec sh -c "cd [list $tree] && signoff sim signoff/beglna.toml $bench --corner $corner --samples 0 --out [list $folder]" 2>@1} out]
     set kept {}
     foreach row [split $out \n] {
+        if {[regexp {^row ([^,]+),} $row -> name] && [dict exists $single $name]
+                && [dict get $single $name] ne $corner} {
+            continue
+        }
         if {[regexp "^$bench $corner\[ :\]" $row] || [regexp {^row } $row]} {
             lappend kept $row
         }

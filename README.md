@@ -2,7 +2,7 @@
 
 beglna is a 30 GHz low-noise amplifier hard macro in IHP SG13G2 for the receive front end of a millimetre-wave radio. It takes a 50 ohm RF source and drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter stage under a common-base cascode gives the gain. A beta-helper mirror sets the collector current from the chip's bias reference, and sg13_hv switches power the macro down.
 
-Every interconnect is a slow-wave coplanar waveguide with floating shield strips, and the coplanar ground plane is the circuit's ground. Each line and coil is simulated as a lumped RLGC ladder with a Q of 10 at 30 GHz and a loss from alpha = R/(2 Z0), after the Low-Loss Single and Differential Semi-Coaxial Interconnects in Standard CMOS Process paper (Section III-A, Eq. (1), Fig. 4). The pads carry their capacitance and the device terminals their access inductance, as in the de-embedded transistor test structure of the 65-nm CMOS millimeter-wave design paper (Section III-B, Fig. 14). Lines and pads are in every bench.
+Every interconnect is a slow-wave coplanar waveguide with floating shield strips, and the coplanar ground plane is the circuit's ground. The cross-section (a 16 um TopMetal2 signal in 16 um gaps, over floating TopMetal1 strips) was solved with the field solver Palace (`make em`, runs/em.txt): Z0 of 45.03 ohm and eeff of 8.762 at 30 GHz. Each line and coil is simulated as a twelve-section RLGC ladder at that Z0 and eeff and at its own length, with a Q of 10 at 30 GHz and a loss from alpha = R/(2 Z0), after the Low-Loss Single and Differential Semi-Coaxial Interconnects in Standard CMOS Process paper (Section III-A, Eq. (1), Fig. 4). The coils Lp and Lo are stubs of the same line, shorted at their far ends by Cb1 and Cdd. The pads carry their capacitance and the device terminals their access inductance, as in the de-embedded transistor test structure of the 65-nm CMOS millimeter-wave design paper (Section III-B, Fig. 14). Lines and pads are in every bench.
 
 ```
  RFIN ─pad─line─┤Cin├─A─Ls─line─ b1 ┐                 ┌ c2 ─Rser─line─ C ─┤Cout├─line─pad─ RFOUT
@@ -84,7 +84,7 @@ make
 make test
 ```
 
-`make test` builds the drawn core's GDS (build/gds/lna_core.gds, never committed), runs the pytest tests, runs the model's self-checking Icarus testbench (`make model-test`), holds the S-parameter rows to the extracted core with Q2 split as drawn (`make asdrawn`), then runs `signoff run` on each configuration in signoff/ (beglna.toml for the macro and the model, lna_core.toml for the drawn core's DRC, LVS, extraction and its own Vce row), then prints signoff/pending. Records too long for CI are make targets, and write their failures too: `make iip3` writes the two-tone transient to runs/iip3.txt, `make linearity` sweeps the model for its compression point and IP3 into runs/model_linearity.txt, and `make crossings` runs the shortest benches at the crossing corners of crossings/crossings.toml into runs/crossings.txt. `make plots` redraws the datasheet's plots and its characteristics table from the last sign-off run, and `make png` redraws doc/lna_core_layout.png from the GDS.
+`make test` builds the drawn core's GDS (build/gds/lna_core.gds, never committed), runs the pytest tests, runs the model's self-checking Icarus testbench (`make model-test`), holds the S-parameter rows to the extracted core with Q2 split as drawn (`make asdrawn`), then runs `signoff run` on each configuration in signoff/ (beglna.toml for the macro and the model, lna_core.toml for the drawn core's DRC, LVS, extraction and its own Vce row), then prints signoff/pending. Records too long for CI are make targets, and write their failures too: `make iip3` writes the two-tone transient to runs/iip3.txt, `make linearity` sweeps the model for its compression point and IP3 into runs/model_linearity.txt, `make crossings` runs the shortest benches at the crossing corners of crossings/crossings.toml into runs/crossings.txt, `make em` solves the S-CPW cross-section and the coils with Palace into runs/em.txt and runs the kit's DRC on the solved structures into runs/em_drc.txt, and `make em-rows` runs the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q into runs/em_rows.txt. `make em` installs Palace, gds2palace and gmsh at the versions of em/requirements.txt in a virtual environment of its own (build/em-venv), because nothing else needs them; it takes about an hour on 8 cores and up to 16 GB. `make plots` redraws the datasheet's plots and its characteristics table from the last sign-off run, and `make png` redraws doc/lna_core_layout.png from the GDS.
 
 The project needs these tools, which this machine kind carries: ngspice 45 with OSDI, the IHP SG13G2 0.3.0 kit under PDK_ROOT, Magic 8.3 with the kit's tech files, KLayout's Python module in $PYTHON_EXE (the kit's npn13G2 PCell and the EXTBlock layer), Icarus Verilog 13 for the model, Tcl, Python 3.11 (scikit-rf, NumPy, SciPy, Matplotlib and pytest are installed from requirements.txt), and `signoff`, the project's sign-off command. signoff prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -92,9 +92,10 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 
 | Path | Contents |
 |------|----------|
-| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, supply, lna_core (cascode, mirror, switches), swcpw (line ladder), coil, pad |
+| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, supply, lna_core (cascode, mirror, switches), swcpw (line ladder), coil (shorted stub), pad |
 | bench/ | ngspice testbenches, one a file, the block decks of the model's parameter run, and the supply and bias fixture |
-| meas/ | S-parameter, K, wake-up, ringing, tone and IP3 measurements on scikit-rf and NumPy |
+| meas/ | S-parameter, K, wake-up, ringing, tone and IP3 measurements on scikit-rf and NumPy, and the line and coil extraction from the field solver's S-parameters |
+| em/ | the S-CPW test structures, their Palace models, the field-solver runs, the kit's DRC of the structures, and the run of the rows at the solver's Q |
 | model/ | the real-number SystemVerilog model, its testbenches, and params.tcl, which makes its parameters at each corner and compares it with the transistors |
 | layout/ | the Magic script of the drawn core, the kit npn cells, the EXTBlock step and the picture script |
 | tests/ | pytest tests of meas/, the model and its parameter run, test inputs in tests/cases/, and the planted faults in tests/faults/ |
@@ -102,4 +103,4 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 | asdrawn/ | the split of Q2 back into its drawn instances and the run that holds the S-parameter rows to it |
 | crossings/ | the crossing corners outside the locked four and their run script |
 | doc/ | the datasheet with its plots and their generators, the design review, and one note for each design failure met |
-| runs/ | records of runs too long for CI (make iip3, make linearity, make crossings) |
+| runs/ | records of runs too long for CI (make iip3, make linearity, make crossings, make em, make em-rows) |
