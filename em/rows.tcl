@@ -41,12 +41,20 @@ if {![regexp -line {^# every run and figure made$} $text]} {
 if {![regexp -line {^\s+30\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+\s*$} $text -> line_q]} {
     fail "$em holds no 30 GHz row of the cross-section"
 }
-set coil_q [dict create]
-foreach {name instance} {coil_lp XLp coil_lo XLo coil_ls XLs} {
-    if {![regexp -line "^$name \\($instance, \\d-port\\): L \\S+ pH, Q (\\S+) at 30 GHz$" $text -> q]} {
+if {![regexp -line {^port transition at 30 GHz: (\S+) pH each} $text -> port_ph]} {
+    fail "$em holds no port transition"
+}
+
+# The solves of Lp and Lo include the test structure's port transition, whose
+# reactance is taken off and whose loss is left in, so that the Q is not
+# flattered by it. Ls is a line of the same cross-section and takes the line's
+# Q, because its two port transitions carry more reactance than it does.
+set coil_q [dict create XLs $line_q]
+foreach {name instance} {coil_lp XLp coil_lo XLo} {
+    if {![regexp -line "^$name \\($instance, 1-port\\): L (\\S+) pH, Q (\\S+) at 30 GHz$" $text -> inductance q]} {
         fail "$em holds no Q of $name"
     }
-    dict set coil_q $instance $q
+    dict set coil_q $instance [format %.2f [expr {$q * ($inductance - $port_ph) / $inductance}]]
 }
 
 # ==============================================================================
@@ -116,7 +124,9 @@ set lines [list \
     "# runs/em_rows.txt, written by make em-rows (tclsh em/rows.tcl)" \
     "# The sparam, noise and wake rows at tt and slow_hot on the extracted core, first with every ladder" \
     "# at the Q that runs/em.txt gives it, then as signed off (Q of 10). Mismatch seeds are left out." \
-    "# Q from runs/em.txt: lines $line_q, Lp [dict get $coil_q XLp], Lo [dict get $coil_q XLo], Ls [dict get $coil_q XLs]" \
+    "# Q from runs/em.txt: lines and Ls $line_q, Lp [dict get $coil_q XLp] and Lo [dict get $coil_q XLo] (the solves' Q with the" \
+    "# reactance of the port transition, $port_ph pH, taken off). The solver's surface-impedance conductors are" \
+    "# documented to read the Q of top-metal coils 18 to 30 % high, which these figures do not correct." \
     ""]
 set failed 0
 foreach {title tree} [list "== field-solver Q" $copy "== Q of 10, as signed off" $root] {
