@@ -660,6 +660,104 @@ and stay open until those steps are built.
      - Open for the drawn macro.
      - none yet
 
+The ladders, coils, matches and dampers as changed by these fixes were then
+given with the specification to a reviewer who had no part in them, who
+worked cases by hand and with small scripts of its own from the kit's model
+cards and rule tables, with no simulation of the macro. L1 to L8 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The coils' line loss is lowered until each stub reads a Q of 10 at
+       its input. Read as a line Q of 10, Lp and Lo would read Q 8.8 and
+       8.2, about 0.4 dB less S21 and 0.12 dB more noise figure (hand), and
+       the crossing of fast passives with slow transistors would fall under
+       11 dB.
+     - serious
+     - None in the model. The specification states the Q of each line and
+       of each coil, and a coil's Q is its reactance over its resistance at
+       its terminals, which ip/coil.spice holds at 10 at 30 GHz (9.99 in
+       the ladder runs of runs/em.txt). The solver reads the drawn coils at
+       11.2 (Lp) and 10.7 (Lo) with the port transition's reactance taken
+       off. The crossing is run on this model.
+     - the coil table of runs/em.txt; make crossings; make em-rows
+   * - L2
+     - The solver's coil Q still holds the test structure's port transition
+       (11.7 pH), and the surface-impedance conductors are documented to
+       read the Q of top-metal coils 18 to 30% high, which would leave 8.6
+       to 9.5.
+     - moderate
+     - make em-rows takes the transition's reactance off the coils' Q and
+       gives Ls the line's Q. The documented bias is written beside the
+       figures and not corrected, so the run at the solver's Q is a second
+       figure, not a bound.
+     - runs/em_rows.txt
+   * - L3
+     - cap_cmim carries no plate or feed inductance. The kit's cap_rfcmim
+       figures give about 21 pH for a 2 pF plate, which makes Cb1 and Cdd
+       inductive at 30 GHz and moves the S11 and S22 centres down by 1.1 to
+       1.4 GHz (hand).
+     - serious
+     - Open for the drawn macro (E5). The leaves' plate and strap
+       inductance will stand outside each leaf, from the drawn lengths, and
+       the matches are centred again with them.
+     - none yet
+   * - L4
+     - Cout at the cap corners moves the output's conductance by about 7%,
+       which could take the worst seed's S22 under -8 dB at the passive
+       crossings, where only nominal runs are made.
+     - moderate
+     - make crossings runs sparam nominally at both passive crossings; the
+       seeds are not run there.
+     - runs/crossings.txt
+   * - L5
+     - K is swept to 200 GHz, and Lo's three-quarter-wave resonance sits
+       near 200 GHz, where the transistors still have power gain.
+     - moderate
+     - sparam_wide was run once at fast_cold from 0.1 to 450 GHz (4500
+       points, outside the rows): K at least 2.86, mu at least 1.014 (at
+       416 GHz) and |delta| at most 0.992. The rows stay at 200 GHz, as the
+       plan sets them.
+     - k_wide and mu_wide at every corner
+   * - L6
+     - The 10 ohm Cb1 damper loads the 30 GHz path, 0.24 dB of S21 and
+       0.18 dB of noise figure (hand).
+     - minor
+     - Kept. A larger Cb1 of parallel plates is the candidate when the
+       input network is drawn.
+     - the input network's leaf row, when drawn
+   * - L7
+     - Magic's cap_cmim generator clamps plates at 30 um, so Cb1, Cdd and
+       Cdb (36.5 um) and Cddp (73 um) cannot be drawn as single plates.
+     - moderate
+     - Open for the drawn macro: arrays of plates under 30 um. The EM
+       structures keep every plate at 26 um or less, and the kit's DRC of
+       each is clean but for the fill rules.
+     - runs/em_drc.txt; the leaves' DRC, when drawn
+   * - L8
+     - The ladder's resistance is flat in frequency, and at DC about 12
+       times the metal's, so Q2's Vce reads 13 to 16 mV low through Lo and
+       the supply line.
+     - minor
+     - Kept. The ladder is the specification's model, a Q of 10 at 30 GHz.
+       The largest Vce reads 1.24 V at 2.4 V against the 1.3 V limit, so
+       the 16 mV leaves the row met.
+     - bias vce_max and vce_hbt at every corner
+
+The reviewer also worked and found holding: the ladder constants and their
+sections at 200 GHz, the de-embedding of the lines, the rppd values of the
+dampers and Ro, the supply damper's peak (17.5 ohm at 2.1 GHz against
+376 ohm undamped), the Lp and Cb1 damper against its optimum, the noise
+figure with L1 and L3 counted (about 4.5 dB), and the disabled current.
+
 7 Status
 ========
 
