@@ -20,7 +20,8 @@ macro is disabled.
 The input is matched by a DC block (Cin), a shunt coil (Lp) whose cold end
 is shorted by a 2 pF cap_cmim (Cb1), and a series coil (Ls). The output is
 matched by a shunt coil to the supply (Lo), de-Q'd by an rppd (Ro) across
-it, and a series DC block (Cout). A 3.3 ohm rppd (Rser) in series with Q2's
+it, and a series DC block (Cout). Lp and Lo are shorted stubs of the
+interconnect's line, and Ls is a short length of it. A 3.3 ohm rppd (Rser) in series with Q2's
 collector keeps the real part seen back into the cascode at several ohms up
 to 200 GHz. rppd and cap_cmim dampers on the cold end
 of Lp and on the local supply keep the macro stable at low frequencies. The
@@ -38,10 +39,12 @@ signal path is shown below.
 
 Every interconnect is a slow-wave coplanar waveguide with floating shield
 strips, and the coplanar ground plane is the circuit's ground (vss). Each
-line and coil is simulated as a lumped RLGC ladder with a Q of 10 at
-30 GHz, its loss taken from alpha = R/(2 Z0) as in the Low-Loss Single and
-Differential Semi-Coaxial Interconnects in Standard CMOS Process paper
-(Section III-A, Eq. (1), Fig. 4). The pads carry their capacitance and the
+line and coil is simulated as a twelve-section RLGC ladder at its own
+length, with the Z0 and eeff that a field solver gives for the drawn
+cross-section (section 13) and a Q of 10 at 30 GHz, its loss taken from
+alpha = R/(2 Z0) as in the Low-Loss Single and Differential Semi-Coaxial
+Interconnects in Standard CMOS Process paper (Section III-A, Eq. (1),
+Fig. 4). The pads carry their capacitance and the
 device terminals their series access inductance, as in the de-embedded
 transistor test structure of the 65-nm CMOS millimeter-wave design paper
 (Section III-B, Fig. 14). Lines and pads are in every testbench.
@@ -209,7 +212,7 @@ Wake-up is the time from EN crossing VDD/2 to the last moment at which Q2's
 collector current leaves 1% of its final value, the mean of the 10 ns before
 EN falls. The testbench drives EN through 1 kohm with 100 ps edges, rising
 at 5 ns and falling at 205 ns. In the sign-off run the macro wakes in
-48.6 ns at tt and 68.8 ns at slow_hot, the slowest corner (extracted). The
+48.7 ns at tt and 68.9 ns at slow_hot, the slowest corner (extracted). The
 figure below shows Q2's collector current and EN at the four corners from
 the same run.
 
@@ -227,10 +230,16 @@ test of logic and a logic fault therefore have nothing to act on.
 Stability is held by Rollett K with the magnitude of the S-matrix
 determinant, and by the Edwards-Sinsky mu, from 0.1 to 60 GHz for the
 specification's rows and up to 200 GHz for the project's own. mu is printed
-beside K because K is numerically fragile where S12 is small. In the sign-off run K stays at 2.73 or more up to 200 GHz at
-all four corners (fast_cold the lowest, extracted). mu comes closest to 1 at
-the lowest frequencies, 1.000003 at 0.1 GHz and fast_cold, where the DC
-blocks make the macro nearly a pure reflection at both ports. The figure
+beside K because K is numerically fragile where S12 is small. In the
+sign-off run K stays at 2.94 or more up to 200 GHz at all four corners
+(fast_cold the lowest, extracted). mu comes closest to 1 at the lowest
+frequencies, 1.000003 at 0.1 GHz and fast_cold, where the DC blocks make
+the macro nearly a pure reflection at both ports. Above 1 GHz its minimum
+(mu_min_1g, printed by both S-parameter testbenches) is 1.0008, at
+fast_cold, still close to 1 because mu is climbing out of the DC blocks'
+region there. A single run of sparam_wide at fast_cold up to 450 GHz,
+outside the rows, kept K at 2.94 or more and mu above 200 GHz at 1.014 or
+more. The figure
 below shows both from 0.1 to 200 GHz.
 
 .. image:: plot_stability.png
@@ -247,10 +256,10 @@ The cascode's own margin is held by the c2_margin row. The c2_port
 testbench replaces the output match by a 50 ohm port and reads the
 resistance looking back into Q2's collector from 40 to 200 GHz. Without
 Rser it was 1.24 ohm at fast_cold, set by the extracted capacitance on c1
-and c2. With Rser it is 4.51 ohm at fast_cold and 5.99 to 7.13 ohm at the
-other corners in the sign-off run (extracted), and 4.86 ohm at the crossing
+and c2. With Rser it is 4.12 ohm at fast_cold and 5.6 to 7.0 ohm at the
+other corners in the sign-off run (extracted), and 4.37 ohm at the crossing
 of slow passives with fast transistors (``make crossings``, extracted). The
-sweep stops at 200 GHz, where the lumped ladders stop being valid, and the
+sweep stops at 200 GHz, for which the ladders' sections are sized, and the
 wiring to Rser outside the core is not estimated.
 
 7 Noise
@@ -259,8 +268,8 @@ wiring to Rser outside the core is not estimated.
 The noise figure is taken from .noise with a noiseless 50 ohm source and
 load, to which the source's 4kT0R at 290 K is added. The row is read at
 30 GHz, and the testbench sweeps 26 to 34 GHz. In the sign-off run the noise
-figure at 30 GHz is 3.09 dB at tt and 4.20 dB at slow_hot, the worst corner
-(extracted). It rises towards the low end of the band, to 5.02 dB at 26 GHz
+figure at 30 GHz is 3.24 dB at tt and 4.33 dB at slow_hot, the worst corner
+(extracted). It rises towards the low end of the band, to 5.27 dB at 26 GHz
 at slow_hot. The figure below shows the sweep at the four corners.
 
 .. image:: plot_noise.png
@@ -270,7 +279,7 @@ at slow_hot. The figure below shows the sweep at the four corners.
 ==============
 
 S-parameters are simulated from 0.1 to 60 GHz with 50 ohm ports. In the
-sign-off run S21 at 30 GHz is 14.8 dB at tt and 12.0 dB at slow_hot, the
+sign-off run S21 at 30 GHz is 14.5 dB at tt and 11.7 dB at slow_hot, the
 worst corner, and S11 and S22 hold under -8 dB from 28 to 32 GHz at all
 four corners and over the 20 mismatch seeds (extracted). The figure below shows
 the four corners.
@@ -282,7 +291,7 @@ The extraction merges Q2's eight drawn instances into two devices, which
 changes its substrate capacitance and mismatch draws. ``make asdrawn`` holds
 the S-parameter rows to a copy of the extracted netlist with Q2 split back
 as drawn, and runs in ``make test``. Over the 20 seeds it reads S22 of
--8.60 dB at slow_cold, S11 of -10.37 dB at slow_hot and S21 of 14.11 dB at
+-8.21 dB at slow_cold, S11 of -10.32 dB at slow_hot and S21 of 13.75 dB at
 tt (``make asdrawn`` on this version, extracted core with Q2 as drawn).
 
 9 Bias reference and supply
@@ -298,9 +307,9 @@ it. The testbenches use a 1:1 sg13_hv PMOS mirror on the supply, which holds
 the sign-off run the pin stays 0.254 V below VDD at 2.0 V and slow_cold, the
 least (extracted).
 
-The macro carries its own supply decoupling. A 100 um, 30 ohm line runs from
-the supply pad to a 2 pF cap_cmim, damped by 40 ohm in series with 8 pF
-against the package inductance. Every testbench feeds vdd through 1 nH and
+The macro carries its own supply decoupling. A 100 um line of the
+interconnect's cross-section runs from the supply pad to a 2 pF cap_cmim,
+damped by 14 ohm in series with 8 pF against the package inductance. Every testbench feeds vdd through 1 nH and
 0.5 ohm of package, and the figures in this datasheet hold for that feed.
 No other package was simulated.
 
@@ -314,16 +323,16 @@ The on-chip decoupling of the supply and of the bias node is listed below.
      - Value
      - Purpose
    * - Xtvdd
-     - S-CPW, 100 um, 30 ohm
+     - S-CPW, 100 um, 45 ohm
      - supply feed from the pad
    * - Cdd
      - cap_cmim, 2 pF
      - local decoupling at the output coil's supply end
    * - Rdd, Cddp
-     - rppd, 40 ohm, and cap_cmim, 8 pF
+     - rppd, 14 ohm (14 x 0.5 um), and cap_cmim, 8 pF
      - damper against the package's 1 nH
    * - Cb1, Rdb, Cdb
-     - 2 pF, and 43 ohm with 2 pF
+     - 2 pF, and 10 ohm (20 x 0.5 um) with 2 pF
      - RF short at Lp's cold end and its damper near 9 GHz
 
 10 Model
@@ -387,40 +396,40 @@ the extracted core).
      - slow_cold
      - fast_cold
    * - S21 of the macro, transistors (dB)
-     - 14.83
-     - 11.98
-     - 15.61
-     - 17.70
+     - 14.46
+     - 11.72
+     - 15.22
+     - 17.16
    * - Gain of the model (dB)
-     - 14.79
-     - 11.96
-     - 15.60
-     - 17.61
+     - 14.36
+     - 11.66
+     - 15.17
+     - 17.00
    * - Difference (dB)
-     - 0.047
-     - 0.022
-     - 0.012
-     - 0.083
+     - 0.098
+     - 0.055
+     - 0.046
+     - 0.161
    * - Noise figure of the model (dB)
-     - 3.06
-     - 4.19
-     - 2.46
-     - 2.06
+     - 3.21
+     - 4.34
+     - 2.60
+     - 2.22
    * - Wake-up of the model (ns)
-     - 48.6
-     - 68.8
-     - 61.2
-     - 54.3
+     - 48.7
+     - 68.9
+     - 64.6
+     - 54.4
    * - Supply current enabled, model (mA)
      - 5.44
      - 5.33
      - 5.19
      - 5.54
    * - Input IP3 of the model (dBm)
-     - -0.55
-     - 3.65
-     - 0.28
-     - -5.08
+     - -0.45
+     - 3.72
+     - 0.30
+     - -4.90
 
 The model's disabled current is taken at each corner's own temperature and
 is below 0.2 nA at all four. The specification's disabled-current row is
@@ -428,21 +437,21 @@ held at 85 C on the transistors (section 5).
 
 Records too long for CI use the model. ``make linearity`` runs the model on
 the tt parameters of the extracted core and writes runs/model_linearity.txt.
-It reads an input 1 dB compression point of -10.2 dBm and an input IP3 of
--0.55 dBm (model). The model's IP3 comes from the stage's DC cubic and
+It reads an input 1 dB compression point of -10.1 dBm and an input IP3 of
+-0.45 dBm (model). The model's IP3 comes from the stage's DC cubic and
 leaves out the charge nonlinearity at 30 GHz, so it is about 2 dB above the
--2.42 dBm of the two-tone transient on the transistors at tt (stretch row
+-2.25 dBm of the two-tone transient on the transistors at tt (stretch row
 iip3, extracted). The model's compression point should be read with that
 offset.
 
 A self-checking testbench, model/tb_beglna.sv, runs in ``make test``. It
 exercises enable and disable and the supply at 2.0 and 2.4 V, checks the
 gain, wake-up, turn-off and disabled current against the parameter file it
-is given, and fails on any unknown or NaN output. A planted fault, a
-swapped pair of digits in Lo (128 pH for 182 pH), moves the output match's
-block parameters, and the model's gain falls to 9.70 dB at slow_hot, under
-the model_s21 row (``signoff sim`` of the model bench on a patched copy).
-The sign-off's fault run applies the same patch and catches it.
+is given, and fails on any unknown or NaN output. A planted fault, Lo's
+length mistyped (272 um for 372 um), moves the output match's block
+parameters, and the model's gain falls to 9.46 dB at slow_hot, under the
+model_s21 row (the sign-off's fault run, which applies the patch to a
+copy).
 
 11 Layout
 =========
@@ -515,3 +524,150 @@ run that the table's title names, and the losses of the two matches from
 their own block testbenches.
 
 .. include:: budget.rst
+
+13 Lines and coils
+==================
+
+Every line and coil is one slow-wave coplanar waveguide: a 16 um TopMetal2
+signal in 16 um gaps between 26 um TopMetal2 grounds, over floating
+TopMetal1 strips 1.64 um wide at 3.28 um pitch, which reach 12 um under each
+ground. TopMetal1 rails under the outer part of each ground are stitched to
+it by TopVia2. No plate is wider than 26 um, and the kit's DRC of every
+solved structure is clean apart from the fill rules, which are left to the
+chip (runs/em_drc.txt).
+
+The cross-section was solved by the field solver Palace at 50 and 400 um
+with surface-impedance conductors (``make em``, runs/em.txt). Its
+propagation constant comes from the trace of T(long) T(short)^-1, free of
+the ports, and its figures are listed below. The specification's Q of 10 at
+30 GHz is used in every testbench and sign-off row, and the solver's Q is
+given beside it. The solver's documentation says that this conductor model
+reads the Q of top-metal coils 18 to 30% high. Between refined mesh cells
+of 2 and 3 um the Q at 30 GHz moved by 1.45%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Frequency
+     - Z0
+     - eeff
+     - Q, solver
+     - Q, ladders
+     - Port check, abs(A - D)
+   * - 10 GHz
+     - 45.89 ohm
+     - 9.08
+     - 8.4
+     - 3.3
+     - 0.008
+   * - 20 GHz
+     - 45.38 ohm
+     - 8.87
+     - 11.8
+     - 6.5
+     - 0.024
+   * - 30 GHz
+     - 45.03 ohm
+     - 8.76
+     - 13.8
+     - 9.5
+     - 0.049
+   * - 40 GHz
+     - 44.73 ohm
+     - 8.70
+     - 15.2
+     - 12.2
+     - 0.080
+   * - 60 GHz
+     - 44.05 ohm
+     - 8.68
+     - 16.4
+     - 16.7
+     - 0.153
+
+Both Q columns count all the line's loss, beta/(2 alpha): the solver's its
+substrate's, the ladders' their oxide's (tan delta of 0.005 at 30 GHz,
+rising with frequency). The ladders take the 30 GHz figures, Z0 of
+45.03 ohm and eeff of 8.762, and a resistance that is constant in
+frequency, set by the specification's Q of 10 at 30 GHz (omega L'/R'), so
+their conductor Q rises in proportion to frequency. Each ladder has twelve sections, under 47 um each
+for any line up to 564 um, so that a stub's open and short resonances below
+200 GHz are followed.
+
+The coils were solved as drawn, Lp and Lo as stubs shorted at their far
+ends and Ls as a two-port line. The test structure's port transition adds
+11.7 pH at 30 GHz, found from the 50 um line, and is taken off below. The
+coils' ladders are held at a Q of 10 at their input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 24 26 26
+
+   * - Coil
+     - Length
+     - Ladder, 30 GHz
+     - Solver, 30 GHz
+     - Solver, port transition taken off
+   * - Lp
+     - 306 um
+     - 152.7 pH, Q 10
+     - 168.6 pH, Q 12.0
+     - 156.9 pH, Q 11.2
+   * - Lo
+     - 372 um
+     - 197.7 pH, Q 10
+     - 213.4 pH, Q 11.4
+     - 201.8 pH, Q 10.8
+   * - Ls
+     - 43.5 um
+     - 19.3 pH, Q 10
+     - 42.3 pH, Q 12.1
+     - 18.9 pH
+
+The stubs as solved read about 4 pH more than their ladders, which is the
+drawn short at the far end. runs/em.txt also lists each coil's impedance
+beside its ladder's at 68, 135 and 200 GHz. Lo opens near 68 GHz in both
+(847 - j297 ohm solved, 1202 - j3 ohm ladder) and shorts again near
+135 GHz (3.4 + j8.5 ohm against 2.9 - j0.8 ohm).
+
+``make em-rows`` ran the sparam, noise and wake testbenches at tt and
+slow_hot on the extracted core with every line at the solver's Q of 13.84
+and the coils at their solver Q with the port transition taken off (11.20
+for Lp, 10.77 for Lo), runs/em_rows.txt. Every row held. The table below
+sets the main figures beside those of the same testbenches at the Q of 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, Q of 10
+     - tt, solver Q
+     - slow_hot, Q of 10
+     - slow_hot, solver Q
+   * - S21 at 30 GHz
+     - 14.46 dB
+     - 14.71 dB
+     - 11.72 dB
+     - 12.00 dB
+   * - S11, 28 to 32 GHz
+     - -13.1 dB
+     - -13.0 dB
+     - -10.9 dB
+     - -10.8 dB
+   * - S22, 28 to 32 GHz
+     - -12.3 dB
+     - -12.1 dB
+     - -10.2 dB
+     - -10.1 dB
+   * - Noise figure at 30 GHz
+     - 3.24 dB
+     - 3.12 dB
+     - 4.33 dB
+     - 4.17 dB
+   * - Wake-up
+     - 48.7 ns
+     - 48.7 ns
+     - 68.9 ns
+     - 68.9 ns

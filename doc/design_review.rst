@@ -687,7 +687,8 @@ findings.
        its terminals, which ip/coil.spice holds at 10 at 30 GHz (9.99 in
        the ladder runs of runs/em.txt). The solver reads the drawn coils at
        11.2 (Lp) and 10.7 (Lo) with the port transition's reactance taken
-       off. The crossing is run on this model.
+       off. On this model the crossing of fast passives with slow
+       transistors reads S21 of 11.11 dB.
      - the coil table of runs/em.txt; make crossings; make em-rows
    * - L2
      - The solver's coil Q still holds the test structure's port transition
@@ -723,9 +724,9 @@ findings.
        near 200 GHz, where the transistors still have power gain.
      - moderate
      - sparam_wide was run once at fast_cold from 0.1 to 450 GHz (4500
-       points, outside the rows): K at least 2.86, mu at least 1.014 (at
-       416 GHz) and |delta| at most 0.992. The rows stay at 200 GHz, as the
-       plan sets them.
+       points, outside the rows): K at least 2.94, mu at least 1.014 above
+       200 GHz (at 419 GHz) and abs(delta) at most 0.992. The rows stay at
+       200 GHz, as the plan sets them.
      - k_wide and mu_wide at every corner
    * - L6
      - The 10 ohm Cb1 damper loads the 30 GHz path, 0.24 dB of S21 and
@@ -763,12 +764,16 @@ figure with L1 and L3 counted (about 4.5 dB), and the disabled current.
 
 Every covering row above was met in `signoff run signoff/beglna.toml` on
 this version, which reads SIGNOFF PASS with lna_core simulated from its
-extracted layout, and `signoff run signoff/lna_core.toml` reads SIGNOFF
-PASS. The figures are in the results table of the README and in the
-datasheet. The Q2 base loop (R9, R10) now keeps 4.51 ohm into c2 at
-fast_cold and 4.86 ohm at the worst crossing, held by the row c2_margin. The
-match over mismatch (R14) is met as extracted and, by `make asdrawn` in
-`make test`, with Q2 split back into its drawn instances (S22 over the seeds
--8.60 dB at slow_cold). One item stays in signoff/pending, the tool row on
+extracted layout and every line and coil on the field solver's
+cross-section, and `signoff run signoff/lna_core.toml` reads SIGNOFF PASS.
+The figures are in the results table of the README and in the datasheet.
+The Q2 base loop (R9, R10) keeps 4.12 ohm into c2 at fast_cold and 4.37 ohm
+at the worst crossing, held by the row c2_margin. The match over mismatch
+(R14) is met as extracted (S22 over the seeds -8.61 dB at fast_cold) and, by
+`make asdrawn` in `make test`, with Q2 split back into its drawn instances
+(-8.21 dB at slow_cold). One item stays in signoff/pending, the tool row on
 the extraction's merge of Q2. The crossing runs of `make crossings` are kept
-in runs/crossings.txt.
+in runs/crossings.txt, the field-solver runs in runs/em.txt and
+runs/em_drc.txt, and the rows at the solver's Q in runs/em_rows.txt. E2,
+E3, E5, L3 and L7 stay open for the steps that draw the macro and add the
+low-power mode.

@@ -65,14 +65,21 @@ at fast_cold, slow_cold and slow_hot with the seeds.
      - -8.60 dB (slow_cold)
    * - 375 um, 10.4 um, 2.8 um, 35 um (coil Q of 10, dampers as above)
      - 11.80 dB
-     - -8.51 dB (slow_cold)
+     - -8.46 dB (slow_cold); with Q2 as drawn (make asdrawn) -7.81 dB
+       (slow_cold), a miss
+   * - 372 um, 10.4 um, 2.6 um, 35 um
+     - 11.72 dB; 11.59 dB with Q2 as drawn
+     - -8.61 dB (fast_cold); -8.21 dB with Q2 as drawn (slow_cold)
 
 A search over Lo, Cout, Ro and both short lines (about 60 runs of the three
 corners) found no nominal point better than -9.5 dB worst S22 at 12 dB of
 S21, because the band is set by the stub's slope and the spread of the node's
 capacitance over the corners. A longer pad line narrowed the band further
 (200 um gave -7.55 dB nominal), a shorter one widened it, so the pad line is
-35 um. The last row is the design. Its S22 margin over the seeds is that of
-the lumped design before it (-8.52 dB), and its S21 at slow_hot is 0.18 dB
-lower (11.98 dB); the crossing of fast passives and slow transistors at
-85 C and 2.0 V is the thinnest case of the S21 row (runs/crossings.txt).
+35 um. Q2 as drawn, eight devices in place of the extraction's two, puts
+more substrate capacitance on the output node and moves its centre down, so
+the match must hold in both forms; the last row is the design. Its S22
+margin over the seeds is about that of the lumped design before it
+(-8.52 dB extracted, -8.60 dB as drawn), and its S21 at slow_hot is 0.26 dB
+lower (11.98 dB). The crossing of fast passives and slow transistors at 85 C
+and 2.0 V is the thinnest case of the S21 row (runs/crossings.txt).

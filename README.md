@@ -26,41 +26,43 @@ The figures below come from `signoff run signoff/beglna.toml` on this version, w
 
 | Row | Limit | Worst | Where | Source |
 |-----|-------|-------|-------|--------|
-| Gain of a 30 GHz tone 100 ns after enable, tt | at least 11 dB | 14.7 dB | tt | extracted |
-| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 11.8 dB | slow_hot | extracted |
-| S21 at 30 GHz | at least 11 dB | 12.0 dB | slow_hot | extracted |
+| Gain of a 30 GHz tone 100 ns after enable, tt | at least 11 dB | 14.3 dB | tt | extracted |
+| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 11.55 dB | slow_hot | extracted |
+| S21 at 30 GHz | at least 11 dB | 11.72 dB | slow_hot | extracted |
 | S11, 28 to 32 GHz | at most -8 dB | -10.9 dB | slow_hot | extracted |
-| S22, 28 to 32 GHz | at most -8 dB | -10.2 dB | fast_cold | extracted |
-| Rollett K, 0.1 to 60 GHz | above 1 | 2.73 | fast_cold | extracted |
+| S22, 28 to 32 GHz | at most -8 dB | -9.6 dB | slow_cold | extracted |
+| Rollett K, 0.1 to 60 GHz | above 1 | 2.94 | fast_cold | extracted |
 | Determinant magnitude, 0.1 to 60 GHz | below 1 | 0.992 | fast_cold | extracted |
-| Edwards-Sinsky mu, 0.1 to 60 GHz | at least 1 | 1.000003 (at 0.1 GHz, behind the DC blocks) | fast_cold | extracted |
-| Rollett K, 0.1 to 200 GHz | at least 1 | 2.73 | fast_cold | extracted |
-| Edwards-Sinsky mu, 0.1 to 200 GHz | at least 1 | 1.000003 (at 0.1 GHz) | fast_cold | extracted |
-| Resistance back into Q2's collector, 40 to 200 GHz | at least 3 ohm | 4.51 ohm | fast_cold | extracted |
-| Noise figure at 30 GHz, .noise | at most 5.5 dB | 4.20 dB | slow_hot | extracted |
-| Wake-up, enable to collector current within 1% | at most 100 ns | 68.8 ns | slow_hot | extracted |
+| Edwards-Sinsky mu, 0.1 to 60 GHz | at least 1 | 1.000003 (at 0.1 GHz, behind the DC blocks; 1.0008 above 1 GHz) | fast_cold | extracted |
+| Rollett K, 0.1 to 200 GHz | at least 1 | 2.94 | fast_cold | extracted |
+| Edwards-Sinsky mu, 0.1 to 200 GHz | at least 1 | 1.000003 (at 0.1 GHz; 1.0008 above 1 GHz) | fast_cold | extracted |
+| Resistance back into Q2's collector, 40 to 200 GHz | at least 3 ohm | 4.12 ohm | fast_cold | extracted |
+| Noise figure at 30 GHz, .noise | at most 5.5 dB | 4.33 dB | slow_hot | extracted |
+| Wake-up, enable to collector current within 1% | at most 100 ns | 68.9 ns | slow_hot | extracted |
 | Disabled supply-pin current at 85 C | at most 5 uA | 1.3 nA | fast_cold | extracted |
 | Power, tt | at most 20 mW | 12.0 mW | tt | extracted |
-| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.244 V | slow_hot | extracted |
-| Largest Vce of any npn13G2 at 2.4 V | at most 1.3 V | 1.244 V | slow_hot | extracted |
-| Largest Vce of Q1, Q2 and the helper on the enable edges at 2.4 V | at most 1.3 V | 1.281 V | slow_hot | extracted |
+| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.249 V | slow_hot | extracted |
+| Largest Vce of any npn13G2 at 2.4 V | at most 1.3 V | 1.249 V | slow_hot | extracted |
+| Largest Vce of Q1, Q2 and the helper on the enable edges at 2.4 V | at most 1.3 V | 1.282 V | slow_hot | extracted |
 | Reference pin below VDD at 2.0 V | at least 0.15 V | 0.254 V | slow_cold | extracted |
 | Ringing after enable, either port open or shorted | at most 1% | 0.0002% | slow_hot | extracted |
 | Collector-current overshoot on a 10% reference step | at most 10% | 0.008% | fast_cold | extracted |
-| S21 over 20 mismatch seeds, tt | at least 11 dB | 14.4 dB | tt, sample 16 | extracted |
+| S21 over 20 mismatch seeds, tt | at least 11 dB | 14.0 dB | tt, sample 16 | extracted |
 | Power over 20 mismatch seeds, tt | at most 20 mW | 14.2 mW | tt, sample 15 | extracted |
 | S11 over 20 mismatch seeds at each corner | at most -8 dB | -9.9 dB | slow_hot, sample 3 | extracted |
-| S22 over 20 mismatch seeds at each corner | at most -8 dB | -8.5 dB | fast_cold, sample 7 | extracted |
-| Model gain against the transistors at 30 GHz | within 0.5 dB | 0.083 dB | fast_cold | model and extracted |
-| Model gain at 30 GHz | at least 11 dB | 11.96 dB | slow_hot | model |
-| Noise figure, stretch, tt | at most 4 dB | 3.09 dB | tt | extracted |
-| Input IP3, stretch, tt | at least -8 dBm | -2.4 dBm | tt | extracted |
+| S22 over 20 mismatch seeds at each corner | at most -8 dB | -8.6 dB | fast_cold, sample 7 | extracted |
+| Model gain against the transistors at 30 GHz | within 0.5 dB | 0.161 dB | fast_cold | model and extracted |
+| Model gain at 30 GHz | at least 11 dB | 11.66 dB | slow_hot | model |
+| Noise figure, stretch, tt | at most 4 dB | 3.24 dB | tt | extracted |
+| Input IP3, stretch, tt | at least -8 dBm | -2.2 dBm | tt | extracted |
 
-The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.259 V (slow_hot) on its extracted netlist. Three planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, a swapped pair of digits in Lo (128 pH for 182 pH) pulls the model's gain under 11 dB through the output match's block parameters, and a Via1 left out of Qref's collector fails LVS.
+The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.270 V (slow_hot) on its extracted netlist. Three planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, Lo's length mistyped (272 um for 372 um) pulls the model's gain under 11 dB through the output match's block parameters, and a Via1 left out of Qref's collector fails LVS.
 
-One item stands in signoff/pending, which CI prints. The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.60 dB at slow_cold and S21 over the tt seeds of 14.1 dB. The datasheet and its plots are generated from the sign-off run of this version.
+One item stands in signoff/pending, which CI prints. The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.21 dB at slow_cold and S21 over the tt seeds of 13.75 dB. The datasheet and its plots are generated from the sign-off run of this version.
 
-`make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.4 dB and a noise figure of 4.42 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.86 ohm with slow passives and fast transistors. `make linearity` runs the model on the tt parameters and reads an input 1 dB compression point of -10.2 dBm and an input IP3 of -0.55 dBm (runs/model_linearity.txt, model), about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
+`make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.11 dB and a noise figure of 4.61 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.37 ohm with slow passives and fast transistors. `make iip3` reads an input IP3 of -2.25 dBm at tt (runs/iip3.txt, extracted). `make linearity` runs the model on the tt parameters (runs/model_linearity.txt, model); it reads an input 1 dB compression point of -10.1 dBm and an input IP3 of -0.45 dBm, about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
+
+The field-solver record is runs/em.txt (`make em`, Palace, surface-impedance conductors). The cross-section reads Z0 of 45.03 ohm, eeff of 8.762 and a Q of 13.8 at 30 GHz, against the specification's Q of 10 that every bench uses; the Q moved 1.45% between two mesh densities. Every solve stayed under 18 minutes and 15.1 GB on 8 cores. `make em-rows` ran the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q, and every row held (runs/em_rows.txt). The datasheet's section 13 gives the lines and coils.
 
 ## 2 Ports
 
@@ -84,7 +86,7 @@ make
 make test
 ```
 
-`make test` builds the drawn core's GDS (build/gds/lna_core.gds, never committed), runs the pytest tests, runs the model's self-checking Icarus testbench (`make model-test`), holds the S-parameter rows to the extracted core with Q2 split as drawn (`make asdrawn`), then runs `signoff run` on each configuration in signoff/ (beglna.toml for the macro and the model, lna_core.toml for the drawn core's DRC, LVS, extraction and its own Vce row), then prints signoff/pending. Records too long for CI are make targets, and write their failures too: `make iip3` writes the two-tone transient to runs/iip3.txt, `make linearity` sweeps the model for its compression point and IP3 into runs/model_linearity.txt, `make crossings` runs the shortest benches at the crossing corners of crossings/crossings.toml into runs/crossings.txt, `make em` solves the S-CPW cross-section and the coils with Palace into runs/em.txt and runs the kit's DRC on the solved structures into runs/em_drc.txt, and `make em-rows` runs the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q into runs/em_rows.txt. `make em` installs Palace, gds2palace and gmsh at the versions of em/requirements.txt in a virtual environment of its own (build/em-venv), because nothing else needs them; it takes about an hour on 8 cores and up to 16 GB. `make plots` redraws the datasheet's plots and its characteristics table from the last sign-off run, and `make png` redraws doc/lna_core_layout.png from the GDS.
+`make test` builds the drawn core's GDS (build/gds/lna_core.gds, never committed), runs the pytest tests, runs the model's self-checking Icarus testbench (`make model-test`), holds the S-parameter rows to the extracted core with Q2 split as drawn (`make asdrawn`), then runs `signoff run` on each configuration in signoff/ (beglna.toml for the macro and the model, lna_core.toml for the drawn core's DRC, LVS, extraction and its own Vce row), then prints signoff/pending. Records too long for CI are make targets, and write their failures too: `make iip3` writes the two-tone transient to runs/iip3.txt, `make linearity` sweeps the model for its compression point and IP3 into runs/model_linearity.txt, `make crossings` runs the shortest benches at the crossing corners of crossings/crossings.toml into runs/crossings.txt, `make em` solves the S-CPW cross-section and the coils with Palace into runs/em.txt and runs the kit's DRC on the solved structures into runs/em_drc.txt, and `make em-rows` runs the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q into runs/em_rows.txt. `make em` installs Palace, gds2palace and gmsh at the versions of em/requirements.txt in a virtual environment of its own (build/em-venv), because nothing else needs them. Each solve stays under 20 minutes and 16 GB on 8 cores (the last run: at most 17.1 minutes and 15.1 GB), about an hour in all. `make plots` redraws the datasheet's plots and its characteristics table from the last sign-off run, and `make png` redraws doc/lna_core_layout.png from the GDS.
 
 The project needs these tools, which this machine kind carries: ngspice 45 with OSDI, the IHP SG13G2 0.3.0 kit under PDK_ROOT, Magic 8.3 with the kit's tech files, KLayout's Python module in $PYTHON_EXE (the kit's npn13G2 PCell and the EXTBlock layer), Icarus Verilog 13 for the model, Tcl, Python 3.11 (scikit-rf, NumPy, SciPy, Matplotlib and pytest are installed from requirements.txt), and `signoff`, the project's sign-off command. signoff prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
