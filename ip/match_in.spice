@@ -17,7 +17,7 @@ Xtli1  pi1   ti1   vss swcpw len=100u
 XCin   ti1   na    cap_cmim w=29u l=29u
 
 * shunt coil, an S-CPW stub shorted by Cb1, lifts the base resistance to
-* 50 ohm with Ls. 306 um reads 150 pH at 30 GHz; 164 pH would gain about
+* 50 ohm with Ls. 306 um reads 153 pH at 30 GHz; 164 pH would gain about
 * 0.2 dB of noise figure at slow_hot but lose S11 over the mismatch seeds.
 XLp    na    nb    vss coil len=306u
 
