@@ -239,7 +239,7 @@ the macro nearly a pure reflection at both ports. Above 1 GHz its minimum
 fast_cold, still close to 1 because mu is climbing out of the DC blocks'
 region there. A single run of sparam_wide at fast_cold up to 450 GHz,
 outside the rows, kept K at 2.94 or more and mu above 200 GHz at 1.014 or
-more. The figure
+more (extracted core, the ladders past their 200 GHz sizing). The figure
 below shows both from 0.1 to 200 GHz.
 
 .. image:: plot_stability.png

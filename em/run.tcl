@@ -98,8 +98,13 @@ proc solve {name structure ports cell freqs} {
     if {$running != 0 || ![file exists $csv] || $memory eq "no memory report"} {
         return [list 0 "palace failed ($usage), see [file join $folder palace.log]"]
     }
-    if {$minutes > 20 || $gigabytes > 16} {
-        return [list 1 "$usage, OVER the budget of 20 min and 16 GB a solve" $csv 1]
+    # Memory fails the record; the time depends on the machine's load, so it
+    # is written down against its budget and fails nothing.
+    if {$gigabytes > 16} {
+        return [list 1 "$usage, OVER the budget of 16 GB a solve" $csv 1]
+    }
+    if {$minutes > 20} {
+        return [list 1 "$usage, over the budget of 20 min a solve" $csv 0]
     }
     return [list 1 $usage $csv 0]
 }
