@@ -13,9 +13,14 @@ beglna amplify: gain of a 30 GHz tone after enable
 .param pav_dbm = -40
 .param vemf    = {2*sqrt(2*50*1e-3*pow(10, pav_dbm/10))}
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN starts low, because npn13G2 self-heating stalls at zero current
 Ven   enx  0    pulse(0 {vdd} 2n 100p 100p 1 2)
 Ren   enx  en   1k
+Rlp   lpx  lp   1k
 
 Vsrc  nsrc  0     dc 0 sin(0 {vemf} 30G)
 Rsrc  nsrc  rfin  50
@@ -27,7 +32,7 @@ Rload rfout 0     50
 
 Xpkg  vdd  feed 0 package
 Xbias iref feed 0 biasgen
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 * 1 ps steps read the gain about 0.1 dB below 0.5 ps steps, on the low side
 * of the row.

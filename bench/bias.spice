@@ -9,14 +9,19 @@ beglna bias: operating point of the cascode and the bias mirror, enabled
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN held high
 Ven   enx   0    pulse({vdd} 0 1 100p 100p 1 2)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 Rin   rfin  0    50
 Rout  rfout 0    50
 
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 * fT replica of one Q1 device, biased from the operating point below
 Vftc  ftc   0    dc 1

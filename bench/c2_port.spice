@@ -12,9 +12,9 @@ beglna c2_port: resistance into c2 with the output match replaced by a port
 
 * Port 2 sits outside c2's access, where the output line starts. The supply
 * network is beglna's.
-.subckt core_port rfin tc2 vdd vss iref en
+.subckt core_port rfin tc2 vdd vss iref en lp
 Xin    rfin  ti2   nb    vss  match_in
-Xamp   ti2   tc2   nb    nvdd vss  iref en stage
+Xamp   ti2   tc2   nb    nvdd vss  iref en lp stage
 Xsup   vdd   nvdd  vss  supply
 
 * ideal feed and block of the port
@@ -27,14 +27,20 @@ Lfeed  tc2   nvdd  1u
 
 Xpkg  vdd  feed 0 package
 Xbias iref feed 0 biasgen
+
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 Ven   enx  0    {vdd}
 Ren   enx  en   1k
+Rlp   lpx  lp   1k
 
 V1    rfin  0   dc 0 ac 1 portnum 1 z0 50
 Cblk  tc2   p2  1u
 V2    p2    0   dc 0 ac 1 portnum 2 z0 50
 
-Xdut  rfin tc2 vdd 0 iref en core_port
+Xdut  rfin tc2 vdd 0 iref en lp core_port
 
 * ==============================================================================
 * Run

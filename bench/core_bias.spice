@@ -9,9 +9,14 @@ beglna core_bias: cascode Vce of the core alone, enabled from the disabled state
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN rises at 5 ns; the run starts from the disabled state
 Ven   enx   0    pulse(0 {vdd} 5n 100p 100p 1 2)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 * ==============================================================================
 * Loads of the macro
@@ -34,7 +39,7 @@ Xac2  c2    tc2  access
 Xout  tc2   rfout nvdd 0 match_out
 Rout  rfout 0    50
 
-Xdut  b1 e1 c2 gb2 nb nvdd 0 iref en lna_core
+Xdut  b1 e1 c2 gb2 nb nvdd 0 iref en lp lna_core
 
 .control
 save v(b1) v(e1) v(c2) v(xdut.c1) i(l.xae1.l1) i(l.xab1.l1) i(v.xbias.vref)

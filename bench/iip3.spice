@@ -14,9 +14,14 @@ beglna iip3: two-tone input IP3 at 30 GHz
 .param pav_dbm = -30
 .param vtone   = {2*sqrt(2*50*1e-3*pow(10, pav_dbm/10))}
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN starts low, because npn13G2 self-heating stalls at zero current
 Ven   enx   0     pulse(0 {vdd} 2n 100p 100p 1 2)
 Ren   enx   en    1k
+Rlp   lpx   lp    1k
 
 Vf1   nsrc  nmid  dc 0 sin(0 {vtone} 29.9G)
 Vf2   nmid  0     dc 0 sin(0 {vtone} 30.1G)
@@ -29,7 +34,7 @@ Rload rfout 0     50
 
 Xpkg  vdd  feed 0 package
 Xbias iref feed 0 biasgen
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 * The 10 ns window from 92 ns holds whole periods of every tone and product,
 * and starts after the bias has settled. Steps are held at 0.5 ps, because at

@@ -12,8 +12,14 @@ beglna model_stage: Y of the biased stage at 30 GHz and its DC cubic
 
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
+
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 Ven   enx   0    {vdd}
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 * ==============================================================================
 * Supply line and decoupling, as in beglna
@@ -44,7 +50,7 @@ Vic    nfd   out   0
 Cblk2  out   p2    1u
 V2     p2    0     dc 0 ac 1 portnum 2 z0 50
 
-Xamp   in    out   nb    nvdd  0  iref en stage
+Xamp   in    out   nb    nvdd  0  iref en lp stage
 
 .control
 op

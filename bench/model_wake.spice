@@ -15,9 +15,14 @@ beglna model_wake: enable and disable timing and supply current of the stage
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN rises at 20 ns and falls at 140 ns; the run starts from the disabled state
 Ven   enx   0    pulse(0 {vdd} 20n 100p 100p 120n 1)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 * ==============================================================================
 * Supply line and decoupling, as in beglna
@@ -34,7 +39,7 @@ Xsup   vdd   nvdd  0    supply
 * bias node's settling is set by Cb1 and its damper.
 Rin    rfin  0     50
 Xin    rfin  in    nb    0    match_in
-Xamp   in    out   nb    nvdd 0  iref en stage
+Xamp   in    out   nb    nvdd 0  iref en lp stage
 Xout   out   rfout nvdd  0    match_out
 Rout   rfout 0     50
 

@@ -8,8 +8,14 @@ beglna noise: noise figure from 26 to 34 GHz from .noise
 
 Xpkg  vdd  feed 0 package
 Xbias iref feed 0 biasgen
+
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 Ven   enx  0    {vdd}
 Ren   enx  en   1k
+Rlp   lpx  lp   1k
 
 * source and load are noiseless, and 4kT0R of the source is added below,
 * because ngspice does not honour a resistor's own temperature in .noise
@@ -17,7 +23,7 @@ Vsrc  nsrc  0     dc 0 ac 1
 Rsrc  nsrc  rfin  50 noisy=0
 Rload rfout 0     50 noisy=0
 
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 .control
 op

@@ -9,14 +9,19 @@ beglna off: supply-pin current with EN held low
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN held low
 Ven   enx   0    pulse(0 {vdd} 1 100p 100p 1 2)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 Rin   rfin  0    50
 Rout  rfout 0    50
 
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 .control
 * a transient, because a failed operating point would pass for one silently

@@ -9,14 +9,19 @@ beglna step: collector current after a 10% step of the reference
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen istep=0.1 tstep=20n
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN held high, so the run starts from the enabled operating point
 Ven   enx   0    pulse({vdd} 0 1 100p 100p 1 2)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 Rin   rfin  0    50
 Rout  rfout 0    50
 
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 .control
 save i(l.xdut.xout.xlo.xl1.l1)

@@ -10,6 +10,10 @@ beglna terminate: ringing after enable with either port open or shorted
 * Stimulus
 * ==============================================================================
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN starts low, because npn13G2 self-heating stalls at zero current
 Ven   enx  0    pulse(0 {vdd} 2n 100p 100p 1 2)
 
@@ -28,31 +32,35 @@ Vkick kick 0    pwl(0 0 200n 0 200.001n 1m 200.003n -1m 200.004n 0)
 Xpkg1  vdd1  feed1 0 package
 Xbias1 iref1 feed1 0 biasgen
 Ren1   enx   en1    1k
+Rlp1   lpx   lp1    1k
 Ropen1 rfin1 0      1g
 Rload1 rfout1 kick  50
-Xdut1  rfin1 rfout1 vdd1 0 iref1 en1 beglna
+Xdut1  rfin1 rfout1 vdd1 0 iref1 en1 lp1 beglna
 
 * RFIN shorted
 Xpkg2  vdd2  feed2 0 package
 Xbias2 iref2 feed2 0 biasgen
 Ren2   enx   en2    1k
+Rlp2   lpx   lp2    1k
 Rload2 rfout2 kick  50
-Xdut2  0     rfout2 vdd2 0 iref2 en2 beglna
+Xdut2  0     rfout2 vdd2 0 iref2 en2 lp2 beglna
 
 * RFOUT open
 Xpkg3  vdd3  feed3 0 package
 Xbias3 iref3 feed3 0 biasgen
 Ren3   enx   en3    1k
+Rlp3   lpx   lp3    1k
 Rsrc3  rfin3 kick   50
 Ropen3 rfout3 0     1g
-Xdut3  rfin3 rfout3 vdd3 0 iref3 en3 beglna
+Xdut3  rfin3 rfout3 vdd3 0 iref3 en3 lp3 beglna
 
 * RFOUT shorted
 Xpkg4  vdd4  feed4 0 package
 Xbias4 iref4 feed4 0 biasgen
 Ren4   enx   en4    1k
+Rlp4   lpx   lp4    1k
 Rsrc4  rfin4 kick   50
-Xdut4  rfin4 0      vdd4 0 iref4 en4 beglna
+Xdut4  rfin4 0      vdd4 0 iref4 en4 lp4 beglna
 
 * ==============================================================================
 * Run

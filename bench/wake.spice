@@ -9,14 +9,19 @@ beglna wake: collector current and cascode VCE over an EN pulse
 Xpkg  vdd   feed 0 package
 Xbias iref  feed 0 biasgen
 
+* lp low; the low-power rows set lpmode = 1
+.param lpmode = 0
+Vlp   lpx  0    {lpmode*vdd}
+
 * EN rises at 5 ns and falls at 205 ns; the run starts from the disabled state
 Ven   enx   0    pulse(0 {vdd} 5n 100p 100p 200n 1)
 Ren   enx   en   1k
+Rlp   lpx   lp   1k
 
 Rin   rfin  0    50
 Rout  rfout 0    50
 
-Xdut  rfin rfout vdd 0 iref en beglna
+Xdut  rfin rfout vdd 0 iref en lp beglna
 
 .control
 save v(en) v(xdut.xamp.e1) v(xdut.xamp.xcore.c1) v(xdut.xamp.c2) v(xpkg.src)

@@ -11,10 +11,10 @@
 .include supply.spice
 .include lna_core.spice
 
-.subckt beglna rfin rfout vdd vss iref en
+.subckt beglna rfin rfout vdd vss iref en lp
 
 Xin    rfin  ti2   nb    vss  match_in
-Xamp   ti2   tc2   nb    nvdd vss  iref en stage
+Xamp   ti2   tc2   nb    nvdd vss  iref en lp stage
 Xout   tc2   rfout nvdd  vss  match_out
 Xsup   vdd   nvdd  vss  supply
 .ends beglna

@@ -2,7 +2,7 @@
 * lna_core.spice   cascode, beta-helper mirror and power-down switches
 * ------------------------------------------------------------------------------
 
-.subckt lna_core b1 e1 c2 gb2 bias vdd vss iref en
+.subckt lna_core b1 e1 c2 gb2 bias vdd vss iref en lp
 
 * ==============================================================================
 * Cascode
@@ -140,6 +140,32 @@ XMNc3 hb   boff   vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u 
 XMNc4 hb   bgate  vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNc5 hc   boff   vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNc6 hc   bgate  vss vss sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ==============================================================================
+* Low-power mode
+* ==============================================================================
+
+* second reference, one emitter beside Qref. With lp high the mirror runs
+* 16:2 and Q1 carries half its current, while both references stay at Q1's
+* current density, so their Vbe still tracks.
+XQref2  cref  bref2 vss  vss npn13G2 Nx=1
+
+* The switch sits in the base feed, where it carries under 1 uA. In the
+* emitter it would carry the whole 150 uA and, at some hundred ohms on, leave
+* the ratio near 16:1.5. 10 um keeps its drop under a fifth of Rbref2's at
+* slow_hot, where the gate overdrive is least.
+XMNl    hel   lpon  hl2  vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRbref2 hl2   bref2 vss  rppd w=0.5u l=7.7u
+
+* weak clamp while lp is low, so that leakage into a floating base cannot
+* turn Qref2 on at 85 C
+XMNc7   bref2 lpoff vss  vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* lp buffer; the clamp lets go one stage before the switch closes
+XMNl1   lpoff lp    vss  vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPl1   lpoff lp    vdd  vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNl2   lpon  lpoff vss  vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPl2   lpon  lpoff vdd  vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ==============================================================================
 * Enable

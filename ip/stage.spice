@@ -2,7 +2,7 @@
 * stage.spice   cascode core with its straps and terminal access
 * ------------------------------------------------------------------------------
 
-.subckt stage in out nb vdd vss iref en
+.subckt stage in out nb vdd vss iref en lp
 
 Xab1   in    b1a   access
 
@@ -36,7 +36,7 @@ Xsc2s  c2    nc2p  strap len=3.22u  wid=3.7u paths=8
 Xsc2p  nc2p  nc2x  strap len=17.05u wid=2.2u paths=2
 Xsc2x  nc2x  c2a   strap len=15.2u  wid=2.8u
 
-Xcore  b1    e1    c2   gb2  nb  vdd  vss iref en lna_core
+Xcore  b1    e1    c2   gb2  nb  vdd  vss iref en lp lna_core
 
 * about 3.3 ohm in series with Q2's collector, outside the drawn core. It adds
 * its resistance to the real part seen back into c2, which the extracted
