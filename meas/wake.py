@@ -32,14 +32,14 @@ def crossings(time, values, level):
     return edges
 
 
-def settled(time, current, final, rise, fall):
+def settled(time, current, final, rise, fall, edges=("EN rises", "the EN falling edge")):
     """Last time between the edges at which the current leaves final +-1%."""
     after = np.flatnonzero((time > rise) & (time < fall))
     outside = np.flatnonzero(abs(current[after] - final) > BAND * abs(final))
     if not outside.size:
-        raise Fault("current never leaves final +-1% after EN rises")
+        raise Fault(f"current never leaves final +-1% after {edges[0]}")
     if outside[-1] == after.size - 1:
-        raise Fault("current is still outside final +-1% at the EN falling edge")
+        raise Fault(f"current is still outside final +-1% at {edges[1]}")
 
     k = after[outside[-1]]
     edge = final + math.copysign(BAND * abs(final), current[k] - final)

@@ -69,6 +69,87 @@ def dbm(amplitude):
 
 
 # ==============================================================================
+# Mode switch
+# ==============================================================================
+
+UP   = 100e-9
+DOWN = 300e-9
+
+
+def mode_pin(time, up=UP, down=DOWN):
+    edges = [0, up - 0.05e-9, up + 0.05e-9, down - 0.05e-9, down + 0.05e-9, 1]
+    return VDD * np.interp(time, edges, [0, 0, 1, 1, 0, 0])
+
+
+def switching(time, high, low, delay, tau_down, tau_up, up=UP, down=DOWN):
+    """high until the pin rises, towards low after it, and back after it falls."""
+    going = np.clip(time - up - delay, 0, None)
+    level = high + (low - high) * (1 - np.exp(-going / tau_down))
+    coming = np.clip(time - down - delay, 0, None)
+    at_down = high + (low - high) * (1 - np.exp(-max(down - up, 0) / tau_down))
+    back = at_down + (high - at_down) * (1 - np.exp(-coming / tau_up))
+    return np.where(time < down + delay, level, back)
+
+
+def switch_case(delay=2e-9, tau_down=12e-9, tau_up=6e-9, high=4.8e-3, low=2.4e-3):
+    time = grid(END, 0.2e-9, [UP - 0.05e-9, UP + 0.05e-9, DOWN - 0.05e-9, DOWN + 0.05e-9,
+                              UP + delay, DOWN + delay])
+    columns = {"v(lp)": mode_pin(time), "i(lo)": switching(time, high, low, delay, tau_down, tau_up)}
+    return time, columns, ["--current", "i(lo)", "--control", "v(lp)", "--vdd", VDD]
+
+
+def expected_ns(delay, tau, step, final):
+    return 1e9 * (delay + tau * math.log(abs(step) / (0.01 * abs(final))))
+
+
+@pytest.mark.parametrize("tau_down, tau_up", [(12e-9, 6e-9), (6e-9, 12e-9)])
+def test_switch_of_exponentials(tmp_path, tau_down, tau_up):
+    time, columns, args = switch_case(tau_down=tau_down, tau_up=tau_up)
+    result = figures("switch", write_table(tmp_path / "switch.dat", time, columns), *args)
+    rise = expected_ns(2e-9, tau_down, 2.4e-3, 2.4e-3)
+    fall = expected_ns(2e-9, tau_up, 2.4e-3, 4.8e-3)
+    assert result["rise_ns"] == pytest.approx(rise, rel=0.01)
+    assert result["fall_ns"] == pytest.approx(fall, rel=0.01)
+    assert result["switch_ns"] == pytest.approx(max(rise, fall), rel=0.01)
+    assert result["level_ratio"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_switch_of_negative_current(tmp_path):
+    time, columns, args = switch_case(high=-4.8e-3, low=-2.4e-3)
+    result = figures("switch", write_table(tmp_path / "switch.dat", time, columns), *args)
+    assert result["rise_ns"] == pytest.approx(expected_ns(2e-9, 12e-9, 2.4e-3, 2.4e-3), rel=0.01)
+    assert result["level_ratio"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_switch_pin_falling_first(tmp_path):
+    time, columns, args = switch_case()
+    columns["v(lp)"] = VDD - columns["v(lp)"]
+    result = figures("switch", write_table(tmp_path / "switch.dat", time, columns), *args)
+    assert result["fall_ns"] == pytest.approx(expected_ns(2e-9, 12e-9, 2.4e-3, 2.4e-3), rel=0.01)
+    assert result["rise_ns"] == pytest.approx(expected_ns(2e-9, 6e-9, 2.4e-3, 4.8e-3), rel=0.01)
+    assert result["level_ratio"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_switch_pin_never_falls(tmp_path):
+    time, columns, args = switch_case()
+    columns["v(lp)"] = mode_pin(time, down=2 * END)
+    refused("switch", write_table(tmp_path / "high.dat", time, columns), *args)
+
+
+def test_switch_still_moving_at_end(tmp_path):
+    time, columns, args = switch_case()
+    ramp = 2.4e-3 + 2.4e-3 * np.clip(time - DOWN, 0, None) / (END - DOWN)
+    columns["i(lo)"] = np.where(time < DOWN, columns["i(lo)"], ramp)
+    refused("switch", write_table(tmp_path / "ramp.dat", time, columns), *args)
+
+
+def test_switch_level_shorter_than_final_window(tmp_path):
+    time, columns, args = switch_case()
+    columns["v(lp)"] = mode_pin(time, up=UP, down=UP + 8e-9)
+    refused("switch", write_table(tmp_path / "short.dat", time, columns), *args)
+
+
+# ==============================================================================
 # Wake
 # ==============================================================================
 
@@ -468,7 +549,8 @@ def test_iip3_unequal_tones(tmp_path):
 # Unreadable tables
 # ==============================================================================
 
-CASES = {"wake": wake_case, "ring": ring_case, "tone": tone_case, "iip3": iip3_case}
+CASES = {"wake": wake_case, "switch": switch_case, "ring": ring_case, "tone": tone_case,
+         "iip3": iip3_case}
 
 
 def corrupt(text, fault):
