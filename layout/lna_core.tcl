@@ -8,9 +8,9 @@
 
 # One row a device of ip/lna_core.spice, with its nodes in the netlist's
 # order. w and l in um; n is Nx of an npn13G2 and ng of a MOS device (w is the
-# total width). The cascode, Qref, Cb2 and the Q2 base rsils are placed by
-# name below; every other device is drawn in the bias row in this order, and
-# every other cap_cmim over it.
+# total width). The cascode, both references, Cb2 and the Q2 base rsils are
+# placed by name below; every other device is drawn in the bias row in this
+# order, and every other cap_cmim over it.
 
 set devices {
     {Q1a    npn13G2      {c1 b1 e1}            -      -      2}
@@ -34,11 +34,19 @@ set devices {
     {Cb2a   cap_cmim     {vb2 gb2}             10.8   10.8   -}
     {Cb2b   cap_cmim     {vb2 gb2}             10.8   10.8   -}
     {Qref   npn13G2      {cref bref vss}       -      -      1}
+    {Qref2  npn13G2      {cref bref2 vss}      -      -      1}
     {Rbl    rppd         {c1 vss}              0.5    142    -}
     {Rs     rppd         {vdiv vb2}            0.5    0.5    -}
     {Rc     rppd         {hb cref}             1      10.8   -}
     {Rbref  rppd         {hel bref}            0.5    7.7    -}
+    {Rbref2 rppd         {hl2 bref2}           0.5    7.7    -}
     {Rb1    rppd         {hel bias}            4      3.8    -}
+    {MNl    sg13_hv_nmos {hel lpon hl2 vss}    10     0.45   2}
+    {MNc7   sg13_hv_nmos {bref2 lpoff vss vss} 1      1      1}
+    {MNl1   sg13_hv_nmos {lpoff lp vss vss}    1      0.45   1}
+    {MPl1   sg13_hv_pmos {lpoff lp vdd vdd}    2      0.45   1}
+    {MNl2   sg13_hv_nmos {lpon lpoff vss vss}  1      0.45   1}
+    {MPl2   sg13_hv_pmos {lpon lpoff vdd vdd}  2      0.45   1}
     {Qh     npn13G2      {hc hb hel}           -      -      8}
     {Rh     rppd         {hel vss}             0.5    11.3   -}
     {MPh    sg13_hv_pmos {htop bgate vdd vdd}  10     0.45   1}
@@ -90,7 +98,7 @@ set devices {
 
 # ports in the order of the .subckt line; the RF ones are drawn at the edge of
 # the cascode, the rest at the right-hand end of their tracks
-set ports {b1 e1 c2 gb2 bias vdd vss iref en}
+set ports {b1 e1 c2 gb2 bias vdd vss iref en lp}
 
 # ==============================================================================
 # RF straps as drawn
@@ -302,9 +310,10 @@ proc stub {net x y layer} {
 # Cascode
 # ==============================================================================
 
-# Q1a to Q1d, Qref and Q1e to Q1h in one row, each Q2 straight above its Q1.
-# Each Q2 group is split into pairs by its base rsil, and its half of Cb2
-# sits above that rsil, so the four bases reach the plate from both sides.
+# Q1a to Q1d, Qref and Q1e to Q1h in one row, each Q2 straight above its Q1
+# and Qref2 above Qref, in the gap between the Q2 groups. Each Q2 group is
+# split into pairs by its base rsil, and its half of Cb2 sits above that
+# rsil, so the four bases reach the plate from both sides.
 set q1_names {Q1a Q1b Q1c Q1d Q1e Q1f Q1g Q1h}
 set groups   {{Q2a Q2b Q2c Q2d Rb2a Cb2a} {Q2e Q2f Q2g Q2h Rb2b Cb2b}}
 lassign [device Cb2a] - - - cb2_w cb2_l
@@ -337,6 +346,7 @@ foreach name $q1_names upper {Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h} {
     npn $upper $x_origin($name) $y_q2
 }
 npn Qref $x_center $y_q1
+npn Qref2 $x_center $y_q2
 
 # c1: each Q1 collector strip carries a Metal2 bar, tied by two fingers to
 # the Q2 emitter bar above it; fingers rather than a plate keep c1 small.
@@ -460,6 +470,23 @@ rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
 stack $x_ref $y_bref 1 4
 stack $x_center $y_q1 2 4
 
+# Qref2: collector and emitter drop to Qref's on Metal3, across the c1 join
+# bar. The base (bref2) steps out to its left and leaves on Metal4 over Q2e
+# to Q2h at the base's height. Run in the gap between the rows instead, it
+# coupled more to the c1 fingers (1.1 against 0.9 fF).
+lassign [npn_strip Qref2 c] x1 y1 x2 y2
+set y_cref2 [expr {($y1 + $y2) / 2.0}]
+rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
+stack $x_ref $y_cref2 1 3
+rect m3 [expr {$x_ref - 0.2}] $y_cref [expr {$x_ref + 0.2}] $y_cref2
+stack $x_center $y_q2 2 3
+rect m3 [expr {$x_center - 0.2}] $y_q1 [expr {$x_center + 0.2}] $y_q2
+lassign [npn_strip Qref2 b] x1 y1 x2 y2
+set x_bref2 [expr {$x1 - 0.7}]
+set y_bref2 [expr {($y1 + $y2) / 2.0}]
+rect m1 [expr {$x_bref2 - 0.2}] $y1 [expr {$x1 + 0.2}] $y2
+stack $x_bref2 $y_bref2 1 4
+
 # strap report, um: the table at the top is copied from it
 proc strap {name metal length width what} {
     puts [format "lna_core.tcl: strap %-4s %-4s length %6.2f width %6.2f  %s" $name $metal $length $width $what]
@@ -500,14 +527,16 @@ puts [format "lna_core.tcl: strap Cb2  V1-4 %d via stacks of 0.4 a half, Metal5 
 
 # Each leaves the cascode on its own layer and height, and climbs to a
 # Metal5 column of its own right of Q1h. The vb2 feed starts at Rb2a's rsil
-# and passes over Rb2b's on its way.
+# and passes over Rb2b's on its way. bref2 is added last, so that the c1 and
+# vb2 feeds keep their lengths.
 set x_column [expr {$x_cascode_right + 1.5}]
 set feeds [list \
-    [list bref 4 $y_bref $x_ref] \
-    [list cref 4 $y_cref $x_ref] \
-    [list vss  4 $y_q1   $x_center] \
-    [list c1   2 [expr {$y_join + 0.3}] [expr {$finger_x(Q1h,$last) - 0.5}]] \
-    [list vb2  4 [lindex $rsil_top(Rb2a) 1] [lindex $rsil_top(Rb2a) 0]]]
+    [list bref  4 $y_bref  $x_ref] \
+    [list cref  4 $y_cref  $x_ref] \
+    [list vss   4 $y_q1    $x_center] \
+    [list c1    2 [expr {$y_join + 0.3}] [expr {$finger_x(Q1h,$last) - 0.5}]] \
+    [list vb2   4 [lindex $rsil_top(Rb2a) 1] [lindex $rsil_top(Rb2a) 0]] \
+    [list bref2 4 $y_bref2 $x_bref2]]
 foreach feed $feeds {
     lassign $feed net level y x_from
     set x_column [expr {$x_column + 1.2}]
@@ -523,7 +552,7 @@ set x_row [expr {$x_column + 2.5}]
 # Bias row
 # ==============================================================================
 
-set rf_names {Q1a Q1b Q1c Q1d Q1e Q1f Q1g Q1h Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h Rb2a Rb2b Cb2a Cb2b Qref}
+set rf_names {Q1a Q1b Q1c Q1d Q1e Q1f Q1g Q1h Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h Rb2a Rb2b Cb2a Cb2b Qref Qref2}
 set x $x_row
 set y_row 0.0
 set row_top 0.0
