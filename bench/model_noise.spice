@@ -33,7 +33,9 @@ if ic1 < 1m
   echo "Error: Q1 collector current is only $&ic1 A"
   quit 1
 end
+let stage_ic_ma = ic1*1e3
 print vdd_v
+print stage_ic_ma
 
 noise v(rfout) Vsrc lin 1 30G 30G
 setplot noise1

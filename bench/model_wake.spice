@@ -62,10 +62,17 @@ if idd_on_a = -1
   echo "Error: no enabled supply average"
   quit 1
 end
+
+* collector current over the same window, which flows against Lo's
+* reference direction
+meas tran stage_ic_a avg i(l.xout.xlo.xl1.l1) from=130n to=140n
+let stage_ic_ma = -1e3*stage_ic_a
+
 let vdd_v = v(xpkg.src)[0]
 print vdd_v
 print idd_off_a
 print idd_on_a
+print stage_ic_ma
 
 set wr_singlescale
 set wr_vecnames

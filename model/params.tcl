@@ -91,8 +91,8 @@ if {![regexp -line -nocase {^\.subckt\s+lna_core\s} [read_file $corner(netlist)]
 # ==============================================================================
 
 # title line, then the corner and the cells, then the bench with its
-# includes made absolute
-proc assemble {name} {
+# includes made absolute, then the lines that override the bench
+proc assemble {name run overrides} {
     set source [file join $::bench $name.spice]
     set lines [split [read_file $source] "\n"]
     set deck [list [lindex $lines 0] \
@@ -105,38 +105,47 @@ proc assemble {name} {
         }
         lappend deck $line
     }
-    set path [file join $::dir $name.sp]
-    write_file $path [join $deck "\n"]
+    lappend deck {*}$overrides
+    set path [file join $::dir $run.sp]
+    write_file $path "[join $deck "\n"]\n"
     return $path
 }
 
 # Any error in the log, an analysis at another temperature, or a figure that
-# is missing, repeated or not a finite number stops the run.
-proc simulate {name figures {redefined 0}} {
-    set deck [assemble $name]
-    set log  [file join $::dir $name.log]
+# is missing, repeated or not a finite number stops the run. An lp run
+# appends lpmode = 1 after the deck's .end. ngspice still reads that line,
+# and the last .param wins over the deck's default.
+proc simulate {name figures {redefined 0} {lp 0}} {
+    set run       $name
+    set overrides {}
+    if {$lp} {
+        set run       ${name}_lp
+        set overrides {".param lpmode = 1"}
+    }
+    set deck [assemble $name $run $overrides]
+    set log  [file join $::dir $run.log]
     cd $::dir
     set status [catch {exec ngspice -b $deck >& $log}]
     cd $::root
     if {$status} {
-        fail "ngspice failed on $name, see $log"
+        fail "ngspice failed on $run, see $log"
     }
     set text [read_file $log]
 
     set bad {(?i)\merror\M|abort|too small|\mfail|not available|no such|unknown|cannot|can't|could not|iteration limit}
     foreach line [split $text "\n"] {
         if {[regexp $bad $line]} {
-            fail "$name: [string trim $line] (see $log)"
+            fail "$run: [string trim $line] (see $log)"
         }
     }
 
     set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
     if {$temps eq ""} {
-        fail "$name ran no analysis, see $log"
+        fail "$run ran no analysis, see $log"
     }
     foreach {line temp} $temps {
         if {![same $temp $::corner(temp)]} {
-            fail "$name ran at $temp C, not $::corner(temp) C"
+            fail "$run ran at $temp C, not $::corner(temp) C"
         }
     }
 
@@ -146,7 +155,7 @@ proc simulate {name figures {redefined 0}} {
     if {$redefined} {
         set count [regexp -all -line {^Warning: redefinition of \.subckt lna_core, ignored} $text]
         if {$count != 1} {
-            fail "$name: lna_core from beglna.spice was not ignored, so the netlist's core may not be the one simulated"
+            fail "$run: lna_core from beglna.spice was not ignored, so the netlist's core may not be the one simulated"
         }
     }
 
@@ -154,19 +163,19 @@ proc simulate {name figures {redefined 0}} {
     foreach figure $figures {
         set found [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $text]
         if {[llength $found] != 2} {
-            fail "$name printed $figure [expr {[llength $found] / 2}] times, see $log"
+            fail "$run printed $figure [expr {[llength $found] / 2}] times, see $log"
         }
         set value [lindex $found 1]
         if {![regexp $::number $value]} {
-            fail "$name printed $figure = $value, see $log"
+            fail "$run printed $figure = $value, see $log"
         }
         dict set values $figure $value
     }
     if {[dict exists $values freq_hz] && ![same [dict get $values freq_hz] 30e9]} {
-        fail "$name ran at [dict get $values freq_hz] Hz, not 30 GHz"
+        fail "$run ran at [dict get $values freq_hz] Hz, not 30 GHz"
     }
     if {[dict exists $values vdd_v] && ![same [dict get $values vdd_v] $::corner(vdd)]} {
-        fail "$name ran at [dict get $values vdd_v] V, not $::corner(vdd) V"
+        fail "$run ran at [dict get $values vdd_v] V, not $::corner(vdd) V"
     }
     return $values
 }
@@ -180,31 +189,81 @@ proc abcd {prefix} {
 }
 
 set stage_y {st_y11_re st_y11_im st_y12_re st_y12_im st_y21_re st_y21_im st_y22_re st_y22_im}
+set stage_figures [list vdd_v stage_ic_ma freq_hz {*}$stage_y stage_gm_ms stage_rout_ohm st_vip3_v]
+
+# ==============================================================================
+# Waveform measurements
+# ==============================================================================
+
+# figures of a meas script, each printed once as a number
+proc measure {script figures args} {
+    if {[catch {exec python3 -m $script {*}$args 2>@1} output]} {
+        fail "$script: $output"
+    }
+    set values [dict create]
+    foreach figure $figures {
+        set found [regexp -all -inline -line "^$figure = (\\S+)$" $output]
+        if {[llength $found] != 2 || ![regexp $::number [lindex $found 1]]} {
+            fail "$script printed $figure [expr {[llength $found] / 2}] times or not as a number: $output"
+        }
+        dict set values $figure [lindex $found 1]
+    }
+    return $values
+}
+
+# Both model_wake runs write model_wake.txt, so each waveform is measured
+# before the next run, and a file left by an earlier run is removed first.
+# The lp run goes first and keeps its waveform as model_wake_lp.txt.
+proc wake_run {lp} {
+    set waveform [file join $::dir model_wake.txt]
+    file delete $waveform
+    set values [simulate model_wake {vdd_v idd_off_a idd_on_a stage_ic_ma} 0 $lp]
+    set timing [measure meas.wake {wake_ns off_ns} $waveform --current i(l.xout.xlo.xl1.l1) \
+                    --enable v(en) --vdd $::corner(vdd) --off]
+    if {$lp} {
+        file rename -force $waveform [file join $::dir model_wake_lp.txt]
+    }
+    return [dict merge $values $timing]
+}
+
+proc switch_run {} {
+    set waveform [file join $::dir lp_switch.txt]
+    file delete $waveform
+    simulate lp_switch {} 1
+    return [measure meas.switch {rise_ns fall_ns switch_ns level_ratio} $waveform \
+                --current i(l.xdut.xout.xlo.xl1.l1) --control v(lp) --vdd $::corner(vdd)]
+}
+
+# ==============================================================================
+# Block runs
+# ==============================================================================
 
 set match_in  [simulate model_match_in  [list freq_hz {*}[abcd in]  match_in_loss_db]]
 set match_out [simulate model_match_out [list freq_hz {*}[abcd out] match_out_loss_db]]
-set stage     [simulate model_stage     [list vdd_v stage_ic_ma freq_hz {*}$stage_y \
-                                             stage_gm_ms stage_rout_ohm st_vip3_v]]
-set wake      [simulate model_wake      {vdd_v idd_off_a idd_on_a}]
-set noise     [simulate model_noise     {vdd_v freq_hz nf_db} 1]
-set macro     [simulate model_macro     {vdd_v freq_hz s21_db} 1]
+set stage     [simulate model_stage     $stage_figures]
+set lp_wake   [wake_run 1]
+set wake      [wake_run 0]
+set noise     [simulate model_noise     {vdd_v stage_ic_ma freq_hz nf_db} 1]
+set macro     [simulate model_macro     {vdd_v stage_ic_ma freq_hz s21_db} 1]
 
-# ==============================================================================
-# Enable timing
-# ==============================================================================
+# lp high
+set lp_stage  [simulate model_stage     $stage_figures 0 1]
+set lp_noise  [simulate model_noise     {vdd_v stage_ic_ma freq_hz nf_db} 1 1]
+set lp_macro  [simulate model_macro     {vdd_v stage_ic_ma freq_hz s21_db} 1 1]
+set lp_switch [switch_run]
 
-set status [catch {exec python3 -m meas.wake [file join $dir model_wake.txt] \
-                       --current i(l.xout.xlo.xl1.l1) --enable v(en) \
-                       --vdd $corner(vdd) --off 2>@1} output]
-if {$status} {
-    fail "meas.wake: $output"
-}
-foreach figure {wake_ns off_ns} {
-    if {![regexp -line "^$figure = (\\S+)$" $output -> value] || ![regexp $number $value]} {
-        fail "meas.wake printed no $figure: $output"
+# Q1 at about half its current shows that lp was high in an lp run, because
+# a .param that ngspice dropped would leave the deck's lp low.
+proc halved {run lp_value value} {
+    if {!($value > 0.0 && $lp_value >= 0.35 * $value && $lp_value <= 0.65 * $value)} {
+        fail "$run: Q1 carries $lp_value with lp high against $value with lp low, not about half, so lp was not high"
     }
-    dict set wake $figure $value
 }
+foreach {name normal lp} [list model_stage $stage $lp_stage model_wake $wake $lp_wake \
+                               model_noise $noise $lp_noise model_macro $macro $lp_macro] {
+    halved ${name}_lp [dict get $lp stage_ic_ma] [dict get $normal stage_ic_ma]
+}
+halved lp_switch [dict get $lp_switch level_ratio] 1.0
 
 # ==============================================================================
 # Parameter file
@@ -254,6 +313,25 @@ lappend params "" \
             "enabled supply current, supply pin and reference pin (A)"] \
     {*}[entry idd_off_a [dict get $wake idd_off_a] \
             "disabled supply current, supply pin alone (A)"]
+lappend params "" "# stage Y with lp high, Q1 at half its current (S)"
+foreach name $stage_y {
+    lappend params {*}[entry lp_$name [dict get $lp_stage $name]]
+}
+lappend params "" \
+    {*}[entry lp_st_vip3_v [dict get $lp_stage st_vip3_v] \
+            "input IP3 amplitude at the stage input with lp high (V)"] \
+    {*}[entry lp_nf_db [dict get $lp_noise nf_db] \
+            "macro noise figure at 30 GHz with lp high"] \
+    {*}[entry lp_wake_ns [dict get $lp_wake wake_ns] \
+            "EN rising with lp high to collector current within 1% of final"] \
+    {*}[entry lp_off_ns [dict get $lp_wake off_ns] \
+            "EN falling with lp high to collector current below 1% of final"] \
+    {*}[entry lp_idd_on_a [dict get $lp_wake idd_on_a] \
+            "enabled supply current with lp high, supply pin and reference pin (A)"] \
+    {*}[entry lp_rise_ns [dict get $lp_switch rise_ns] \
+            "lp rising while enabled to collector current within 1% of its new value"] \
+    {*}[entry lp_fall_ns [dict get $lp_switch fall_ns] \
+            "lp falling while enabled to collector current within 1% of its new value"]
 set params_file [file join $dir beglna_params.txt]
 write_file $params_file "[join $params \n]\n"
 
@@ -282,7 +360,8 @@ foreach line [split $output "\n"] {
     }
 }
 
-set printed {model_gain_db model_nf_db model_wake_ns model_idd_off_ua model_idd_on_ma model_iip3_dbm}
+set printed {model_gain_db model_nf_db model_wake_ns model_idd_off_ua model_idd_on_ma model_iip3_dbm
+             model_lp_gain_db model_lp_nf_db model_lp_rise_ns model_lp_idd_on_ma model_lp_iip3_dbm}
 foreach figure $printed {
     set found [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $output]
     if {[llength $found] != 2 || ![regexp $number [lindex $found 1]]} {
@@ -295,17 +374,27 @@ foreach figure $printed {
 # Figures
 # ==============================================================================
 
-set s21 [dict get $macro s21_db]
-puts "# transistors: macro S21 at 30 GHz with the extracted lna_core"
+set s21    [dict get $macro s21_db]
+set lp_s21 [dict get $lp_macro s21_db]
+puts "# transistors: macro S21 at 30 GHz with the extracted lna_core, lp low and high"
 puts "s21_db = $s21"
+puts "lp_s21_db = $lp_s21"
 puts "# model, from the block parameters"
 foreach figure $printed {
     puts "$figure = $figures($figure)"
 }
 puts [format "gain_error_db = %.4f" [expr {abs($figures(model_gain_db) - $s21)}]]
+puts [format "lp_gain_error_db = %.4f" [expr {abs($figures(model_lp_gain_db) - $lp_s21)}]]
 puts "# blocks"
 puts "stage_gm_ms = [dict get $stage stage_gm_ms]"
 puts "stage_rout_ohm = [dict get $stage stage_rout_ohm]"
 puts "stage_ic_ma = [dict get $stage stage_ic_ma]"
 puts "match_in_loss_db = [dict get $match_in match_in_loss_db]"
 puts "match_out_loss_db = [dict get $match_out match_out_loss_db]"
+puts "# blocks with lp high, and the mode switch"
+puts "lp_stage_gm_ms = [dict get $lp_stage stage_gm_ms]"
+puts "lp_stage_rout_ohm = [dict get $lp_stage stage_rout_ohm]"
+puts "lp_stage_ic_ma = [dict get $lp_stage stage_ic_ma]"
+puts "lp_rise_ns = [dict get $lp_switch rise_ns]"
+puts "lp_fall_ns = [dict get $lp_switch fall_ns]"
+puts "lp_level_ratio = [dict get $lp_switch level_ratio]"

@@ -13,16 +13,18 @@ module tb_beglna;
   localparam real TONE_V         = 1.0e-4;    // -76 dBm incident
   localparam int  TONE_PERIODS   = 300;       // 10 ns at 30 GHz
   localparam real GAIN_TOL_DB    = 0.02;
-  localparam real EARLY_FRACTION = 0.98;      // wake and off times, lower bound
+  localparam real EARLY_FRACTION = 0.98;      // wake, off and lp switch times, lower bound
   localparam real BAND           = 0.01;
 
   real  rfin = 0.0, rfout, vdd = 2.2, idd;
   logic en = 1'b0;
+  logic lp = 1'b0;
 
   beglna #(.SAMPLE_PS(SAMPLE_PS)) dut (
     .rfin  (rfin),
     .rfout (rfout),
     .en    (en),
+    .lp    (lp),
     .vdd   (vdd),
     .idd   (idd)
   );
@@ -33,20 +35,22 @@ module tb_beglna;
 
   string  params_file;
   real    freq_hz, z0_ohm, wake_ns, off_ns, idd_on_a, idd_off_a;
+  real    lp_wake_ns, lp_off_ns, lp_idd_on_a, lp_rise_ns, lp_fall_ns;
   abcd    input_match, output_match;
   complex st_y11, st_y12, st_y21, st_y22;
+  complex lp_st_y11, lp_st_y12, lp_st_y21, lp_st_y22;
 
   // The expected gain is worked back from 1 V across the load to the source's
   // EMF, through the output match, the stage's port equations solved for V1 and
   // the input match, so it shares no step with the model's ABCD cascade and
   // needs nothing beside the parameter file. The incident wave is half the EMF.
-  function automatic real expected_gain_db();
+  function automatic real expected_gain_db(complex y11, complex y12, complex y21, complex y22);
     complex v_load = cnum(1.0, 0.0);
     complex i_load = cnum(1.0 / z0_ohm, 0.0);
     complex v2     = cadd(cmul(output_match.a, v_load), cmul(output_match.b, i_load));
     complex i2_out = cadd(cmul(output_match.c, v_load), cmul(output_match.d, i_load));
-    complex v1     = cdiv(cneg(cadd(i2_out, cmul(st_y22, v2))), st_y21);
-    complex i1     = cadd(cmul(st_y11, v1), cmul(st_y12, v2));
+    complex v1     = cdiv(cneg(cadd(i2_out, cmul(y22, v2))), y21);
+    complex i1     = cadd(cmul(y11, v1), cmul(y12, v2));
     complex v_in   = cadd(cmul(input_match.a, v1), cmul(input_match.b, i1));
     complex i_in   = cadd(cmul(input_match.c, v1), cmul(input_match.d, i1));
     complex emf    = cadd(v_in, cscale(i_in, z0_ohm));
@@ -116,8 +120,9 @@ module tb_beglna;
       #(SAMPLE_PS);
       t = $realtime;
 
-      if (!unknown_expected && (rfout != rfout || idd != idd || $isunknown(en))) begin
-        $display("FAIL  unknown at %0.3f ns: rfout = %g, idd = %g, en = %b", t / 1.0e3, rfout, idd, en);
+      if (!unknown_expected && (rfout != rfout || idd != idd || $isunknown(en) || $isunknown(lp))) begin
+        $display("FAIL  unknown at %0.3f ns: rfout = %g, idd = %g, en = %b, lp = %b",
+                 t / 1.0e3, rfout, idd, en, lp);
         $fatal(1, "unknown output or logic level");
       end
 
@@ -147,19 +152,32 @@ module tb_beglna;
   endfunction
 
   // gain over whole periods of the tone, and idd alongside
-  task automatic measure_gain(string label, real expected_db);
+  task automatic measure_gain(string label, real expected_db, real expected_idd);
     open_window();
     advance($rtoi(TONE_PERIODS / (freq_hz * SAMPLE_PS * 1.0e-12) + 0.5));
     check({"gain_db at ", label}, 20.0 * $log10(tone_amplitude() / tone_v),
           expected_db - GAIN_TOL_DB, expected_db + GAIN_TOL_DB, "dB");
-    check_idd({"idd_on_a at ", label}, 0.999 * idd_on_a, 1.001 * idd_on_a);
+    check_idd({"idd_on_a at ", label}, 0.999 * expected_idd, 1.001 * expected_idd);
+  endtask
+
+  // Time from an edge at edge_ps to idd within 1% of final, read up to until_ps.
+  // The check admits the model's sampling, a sample late at most.
+  task automatic check_settling(string name, real edge_ps, real final_idd, real until_ps, real expected_ns);
+    band_low  = final_idd - BAND * $abs(final_idd);
+    band_high = final_idd + BAND * $abs(final_idd);
+    open_window();
+    advance_to(until_ps);
+    check(name, (last_outside + SAMPLE_PS / 2.0 - edge_ps) / 1.0e3,
+          EARLY_FRACTION * expected_ns, expected_ns + SAMPLE_PS / 1.0e3, "ns");
+    band_low  = -1.0e30;
+    band_high = 1.0e30;
   endtask
 
   // ============================================================================
   // Sequence
   // ============================================================================
 
-  real expected_db, enabled_amplitude, edge_ps;
+  real expected_db, expected_lp_db, expected_fraction, enabled_amplitude, edge_ps;
   real outside_supply[2] = '{1.9, 2.6};
 
   initial begin
@@ -176,8 +194,19 @@ module tb_beglna;
     st_y12       = parameter_complex(params_file, "st_y12");
     st_y21       = parameter_complex(params_file, "st_y21");
     st_y22       = parameter_complex(params_file, "st_y22");
-    expected_db  = expected_gain_db();
-    $display("tb_beglna: %s, expected gain %.4f dB", params_file, expected_db);
+    lp_wake_ns   = parameter_real(params_file, "lp_wake_ns");
+    lp_off_ns    = parameter_real(params_file, "lp_off_ns");
+    lp_idd_on_a  = parameter_real(params_file, "lp_idd_on_a");
+    lp_rise_ns   = parameter_real(params_file, "lp_rise_ns");
+    lp_fall_ns   = parameter_real(params_file, "lp_fall_ns");
+    lp_st_y11    = parameter_complex(params_file, "lp_st_y11");
+    lp_st_y12    = parameter_complex(params_file, "lp_st_y12");
+    lp_st_y21    = parameter_complex(params_file, "lp_st_y21");
+    lp_st_y22    = parameter_complex(params_file, "lp_st_y22");
+    expected_db    = expected_gain_db(st_y11, st_y12, st_y21, st_y22);
+    expected_lp_db = expected_gain_db(lp_st_y11, lp_st_y12, lp_st_y21, lp_st_y22);
+    $display("tb_beglna: %s, expected gain %.4f dB, %.4f dB with lp high",
+             params_file, expected_db, expected_lp_db);
 
     band_low  = -1.0e30;
     band_high = 1.0e30;
@@ -206,14 +235,14 @@ module tb_beglna;
     band_high = 1.0e30;
 
     // gain at both ends of the supply
-    measure_gain("2.2 V", expected_db);
+    measure_gain("2.2 V", expected_db, idd_on_a);
     enabled_amplitude = tone_amplitude();
     vdd = 2.0;
     advance(10);
-    measure_gain("2.0 V", expected_db);
+    measure_gain("2.0 V", expected_db, idd_on_a);
     vdd = 2.4;
     advance(10);
-    measure_gain("2.4 V", expected_db);
+    measure_gain("2.4 V", expected_db, idd_on_a);
 
     // supply outside its range
     foreach (outside_supply[k]) begin
@@ -265,6 +294,92 @@ module tb_beglna;
     check_true("NaN on rfout and idd after EN is X between samples", is_nan(rfout) && is_nan(idd));
     advance_to(edge_ps + 1.0e3 * off_ns + 2.0 * SAMPLE_PS);
     check_true("outputs known an off time after that", !is_nan(rfout) && !is_nan(idd));
+    unknown_expected = 1'b0;
+    advance(100);
+
+    // lp raised while disabled, once the turn-off has died away
+    advance_to($realtime + 10.0e3 * off_ns);
+    lp = 1'b1;
+    open_window();
+    advance(1000);
+    check_idd("idd_off_a after lp rises, disabled", 0.999 * idd_off_a, 1.001 * idd_off_a);
+    check("rfout peak after lp rises, disabled", peak_rfout / enabled_amplitude, 0.0, 1.0e-3, "");
+
+    // wake-up with lp high
+    en      = 1'b1;
+    edge_ps = $realtime;
+    check_settling("lp_wake_ns from idd", edge_ps, lp_idd_on_a, edge_ps + 2.0e3 * lp_wake_ns, lp_wake_ns);
+    measure_gain("lp high", expected_lp_db, lp_idd_on_a);
+
+    // lp falls and rises while enabled. The wake-up is left to settle far inside
+    // the band first, because its tail would shift the lp edges' crossings.
+    advance_to(edge_ps + 5.0e3 * lp_wake_ns);
+    lp      = 1'b0;
+    edge_ps = $realtime;
+    check_settling("lp_fall_ns from idd", edge_ps, idd_on_a, edge_ps + 6.0e3 * lp_fall_ns, lp_fall_ns);
+    measure_gain("lp low after lp falls", expected_db, idd_on_a);
+
+    // An exponential that ends within 1% of its new value at the switch time has
+    // covered 1 - sqrt(new / (100 step)) of the step at half that time.
+    lp      = 1'b1;
+    edge_ps = $realtime;
+    advance_to(edge_ps + 0.5e3 * lp_rise_ns);
+    expected_fraction = 1.0 - $sqrt(lp_idd_on_a / (100.0 * $abs(lp_idd_on_a - idd_on_a)));
+    check("current at half the lp rise time", (idd - idd_on_a) / (lp_idd_on_a - idd_on_a),
+          expected_fraction - 0.005, expected_fraction + 0.005, "");
+    check_settling("lp_rise_ns from idd", edge_ps, lp_idd_on_a, edge_ps + 6.0e3 * lp_rise_ns, lp_rise_ns);
+    measure_gain("lp high after lp rises", expected_lp_db, lp_idd_on_a);
+
+    // power-down with lp high
+    en      = 1'b0;
+    edge_ps = $realtime;
+    open_window();
+    band_high = idd_off_a + BAND * (lp_idd_on_a - idd_off_a);
+    advance_to(edge_ps + 6.0e3 * lp_off_ns);
+    check("lp_off_ns from idd", (last_outside + SAMPLE_PS / 2.0 - edge_ps) / 1.0e3,
+          EARLY_FRACTION * lp_off_ns, lp_off_ns + SAMPLE_PS / 1.0e3, "ns");
+    band_high = 1.0e30;
+
+    // lp falls while disabled, and the next wake-up is in the normal mode
+    advance_to(edge_ps + 10.0e3 * lp_off_ns);
+    lp = 1'b0;
+    open_window();
+    advance(1000);
+    check_idd("idd_off_a after lp falls, disabled", 0.999 * idd_off_a, 1.001 * idd_off_a);
+    en      = 1'b1;
+    edge_ps = $realtime;
+    check_settling("wake_ns from idd after lp fell, disabled", edge_ps, idd_on_a,
+                   edge_ps + 2.0e3 * wake_ns, wake_ns);
+    measure_gain("lp low after wake-up", expected_db, idd_on_a);
+
+    // lp unknown while enabled, then high for a whole rise time before the outputs are known
+    unknown_expected = 1'b1;
+    lp = 1'bx;
+    advance(2);
+    check_true("NaN on rfout and idd with lp at X", is_nan(rfout) && is_nan(idd));
+    lp = 1'bz;
+    advance(2);
+    check_true("NaN on rfout and idd with lp at Z", is_nan(rfout) && is_nan(idd));
+    lp      = 1'b1;
+    edge_ps = $realtime;
+    advance_to(edge_ps + 0.5e3 * lp_rise_ns);
+    check_true("NaN on rfout and idd half an lp rise time after lp is known", is_nan(rfout) && is_nan(idd));
+    advance_to(edge_ps + 1.0e3 * lp_rise_ns + 2.0 * SAMPLE_PS);
+    check_true("outputs known an lp rise time after lp is known", !is_nan(rfout) && !is_nan(idd));
+    unknown_expected = 1'b0;
+    advance_to(edge_ps + 6.0e3 * lp_rise_ns);
+    measure_gain("lp high after lp was X", expected_lp_db, lp_idd_on_a);
+
+    // lp unknown while disabled, known again at once
+    en = 1'b0;
+    advance_to($realtime + 10.0e3 * lp_off_ns);
+    unknown_expected = 1'b1;
+    lp = 1'bx;
+    advance(2);
+    check_true("NaN on rfout and idd with lp at X, disabled", is_nan(rfout) && is_nan(idd));
+    lp = 1'b0;
+    advance(2);
+    check_true("outputs known as lp returns low, disabled", !is_nan(rfout) && !is_nan(idd));
     unknown_expected = 1'b0;
     advance(100);
 

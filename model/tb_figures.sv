@@ -21,15 +21,18 @@ module tb_figures;
   localparam real IIP3_SPREAD   = 0.1;         // dB between the two levels
   localparam real DISABLED_NS   = 2.0;
   localparam real SETTLE_WAKES  = 5.0;         // gain settled to 1e-10, under the IM3 products
+  localparam real SETTLE_SWITCH = 10.0;        // the same after an lp step of 10% or more
 
   real  rfin = 0.0, quiet = 0.0, vdd = 0.0;
   real  rfout, idd, noise_out, noise_idd;
   logic en = 1'b0;
+  logic lp = 1'b0;
 
   beglna #(.SAMPLE_PS(SAMPLE_PS), .NOISE(1'b0)) clean (
     .rfin  (rfin),
     .rfout (rfout),
     .en    (en),
+    .lp    (lp),
     .vdd   (vdd),
     .idd   (idd)
   );
@@ -38,12 +41,13 @@ module tb_figures;
     .rfin  (quiet),
     .rfout (noise_out),
     .en    (en),
+    .lp    (lp),
     .vdd   (vdd),
     .idd   (noise_idd)
   );
 
   string params_file;
-  real   freq_hz, z0_ohm, wake_ns;
+  real   freq_hz, z0_ohm, wake_ns, lp_rise_ns;
 
   // ============================================================================
   // Sampling
@@ -132,19 +136,66 @@ module tb_figures;
     iip3_dbm    = power_dbm + (fundamental - im3) / 2.0;
   endtask
 
+  // IIP3 by two-tone at a low level, and a second level 5 dB up that must agree
+  task automatic iip3(output real iip3_dbm);
+    real check_dbm;
+    two_tone(TWO_TONE_DBM, iip3_dbm);
+    two_tone(CHECK_DBM, check_dbm);
+    if (!($abs(iip3_dbm - check_dbm) <= IIP3_SPREAD))
+      $fatal(1, "IIP3 from %g dBm (%g dBm) and from %g dBm (%g dBm) differ by more than %g dB",
+             TWO_TONE_DBM, iip3_dbm, CHECK_DBM, check_dbm, IIP3_SPREAD);
+  endtask
+
+  // Gain of one small tone, and the noise figure of the noisy copy over the same
+  // window. Its output noise is taken back to the input through the gain and set
+  // against the source's k T0 Z0 / (2 dt). The window holds 10 000 independent
+  // samples, which scatter the noise figure by about 0.03 dB (sqrt(2 / N) on F - 1).
+  task automatic small_signal(output real gain_db, output real nf_db);
+    real source_noise_v2 = BOLTZMANN * T0_K * z0_ohm / (2.0 * SAMPLE_PS * 1.0e-12);
+    tone_hz  = '{freq_hz, freq_hz};
+    tone_v   = '{TONE_V, 0.0};
+    probe_hz = '{freq_hz, freq_hz, freq_hz, freq_hz};
+    open_window();
+    advance(100);
+    open_window();
+    advance(WINDOW);
+    gain_db = 20.0 * $log10(amplitude(0) / TONE_V);
+    nf_db   = 10.0 * $log10(1.0 + noise_power / samples / (10.0 ** (gain_db / 10.0) * source_noise_v2));
+  endtask
+
+  // a fresh idd trace from the next sample on, long enough for settle_ns and a window
+  task automatic start_trace(real settle_ns);
+    idd_trace    = new[$rtoi((settle_ns * 1.0e3 + WINDOW + 100) / SAMPLE_PS)];
+    trace_length = 0;
+  endtask
+
+  // time from the edge before the trace to idd within 1% of its value at the end
+  function automatic real settling_ps(real settle_ns);
+    real final_idd = idd_trace[trace_length - 1];
+    int  last_outside = -1;
+    foreach (idd_trace[k])
+      if ($abs(idd_trace[k] - final_idd) > BAND * $abs(final_idd))
+        last_outside = k;
+    if (last_outside < 0 || last_outside > trace_length - WINDOW)
+      $fatal(1, "idd does not settle within %g ns", settle_ns);
+    // trace sample k was computed k + 1/2 samples after the edge
+    return (last_outside + 1) * SAMPLE_PS + SAMPLE_PS / 2.0;
+  endfunction
+
   function automatic bit finite(real x);
     return x == x && x - x == 0.0;
   endfunction
 
-  real idd_off, idd_on, wake_ps, edge_ps, gain_db, nf_db, iip3_dbm, iip3_check_dbm;
-  real source_noise_v2;
-  int  last_outside;
+  real idd_off, idd_on, wake_ps, gain_db, nf_db, iip3_dbm;
+  real lp_idd_on, lp_rise_ps, lp_gain_db, lp_nf_db, lp_iip3_dbm;
+  real settle_ns;
 
   initial begin
     params_file = parameter_file();
     freq_hz     = parameter_real(params_file, "freq_hz");
     z0_ohm      = parameter_real(params_file, "z0_ohm");
     wake_ns     = parameter_real(params_file, "wake_ns");
+    lp_rise_ns  = parameter_real(params_file, "lp_rise_ns");
     vdd         = parameter_real(params_file, "vdd_v");
     tone_hz     = '{freq_hz, freq_hz};
     tone_v      = '{0.0, 0.0};
@@ -155,46 +206,30 @@ module tb_figures;
     advance($rtoi(DISABLED_NS * 1.0e3 / SAMPLE_PS));
     idd_off = idd;
 
-    // wake-up, traced until the end of the gain window below
-    idd_trace = new[$rtoi((SETTLE_WAKES * wake_ns * 1.0e3 + WINDOW + 100) / SAMPLE_PS)];
-    en        = 1'b1;
-    edge_ps   = $realtime;
-    advance($rtoi(SETTLE_WAKES * wake_ns * 1.0e3 / SAMPLE_PS));
+    // wake-up with lp low, traced until the end of the gain window
+    settle_ns = SETTLE_WAKES * wake_ns;
+    start_trace(settle_ns);
+    en = 1'b1;
+    advance($rtoi(settle_ns * 1.0e3 / SAMPLE_PS));
+    small_signal(gain_db, nf_db);
+    idd_on  = idd_trace[trace_length - 1];
+    wake_ps = settling_ps(settle_ns);
+    iip3(iip3_dbm);
 
-    // gain of one small tone; output noise of the noisy copy over the same window
-    tone_v = '{TONE_V, 0.0};
-    open_window();
-    advance(100);
-    open_window();
-    advance(WINDOW);
-    gain_db = 20.0 * $log10(amplitude(0) / TONE_V);
-
-    // Noise added at the input over the source's k T0 Z0 / (2 dt), through the
-    // gain. The window holds 10 000 independent samples, which scatter the noise
-    // figure by about 0.03 dB (sqrt(2 / N) on F - 1).
-    source_noise_v2 = BOLTZMANN * T0_K * z0_ohm / (2.0 * SAMPLE_PS * 1.0e-12);
-    nf_db = 10.0 * $log10(1.0 + noise_power / samples / (10.0 ** (gain_db / 10.0) * source_noise_v2));
-
-    // wake time from idd, against its value at the end of the trace
-    idd_on       = idd_trace[trace_length - 1];
-    last_outside = -1;
-    foreach (idd_trace[k])
-      if ($abs(idd_trace[k] - idd_on) > BAND * $abs(idd_on))
-        last_outside = k;
-    if (last_outside < 0 || last_outside > trace_length - WINDOW)
-      $fatal(1, "idd does not settle within %g wake times", SETTLE_WAKES);
-    // trace sample k was computed k + 1/2 samples after the edge
-    wake_ps = (last_outside + 1) * SAMPLE_PS + SAMPLE_PS / 2.0;
-
-    // IIP3 by two-tone at a low level, and a second level 5 dB up that must agree
-    two_tone(TWO_TONE_DBM, iip3_dbm);
-    two_tone(CHECK_DBM, iip3_check_dbm);
-    if (!($abs(iip3_dbm - iip3_check_dbm) <= IIP3_SPREAD))
-      $fatal(1, "IIP3 from %g dBm (%g dBm) and from %g dBm (%g dBm) differ by more than %g dB",
-             TWO_TONE_DBM, iip3_dbm, CHECK_DBM, iip3_check_dbm, IIP3_SPREAD);
+    // lp raised while enabled, traced in the same way
+    settle_ns = SETTLE_SWITCH * lp_rise_ns;
+    start_trace(settle_ns);
+    probing = 1'b0;
+    lp      = 1'b1;
+    advance($rtoi(settle_ns * 1.0e3 / SAMPLE_PS));
+    small_signal(lp_gain_db, lp_nf_db);
+    lp_idd_on  = idd_trace[trace_length - 1];
+    lp_rise_ps = settling_ps(settle_ns);
+    iip3(lp_iip3_dbm);
 
     if (!(finite(gain_db) && finite(nf_db) && finite(wake_ps) && finite(idd_off) && finite(idd_on)
-          && finite(iip3_dbm)))
+          && finite(iip3_dbm) && finite(lp_gain_db) && finite(lp_nf_db) && finite(lp_rise_ps)
+          && finite(lp_idd_on) && finite(lp_iip3_dbm)))
       $fatal(1, "a figure of the model is not a finite number");
 
     $display("model_gain_db = %.4f", gain_db);
@@ -203,6 +238,11 @@ module tb_figures;
     $display("model_idd_off_ua = %.6g", idd_off * 1.0e6);
     $display("model_idd_on_ma = %.6g", idd_on * 1.0e3);
     $display("model_iip3_dbm = %.3f", iip3_dbm);
+    $display("model_lp_gain_db = %.4f", lp_gain_db);
+    $display("model_lp_nf_db = %.3f", lp_nf_db);
+    $display("model_lp_rise_ns = %.3f", lp_rise_ps / 1.0e3);
+    $display("model_lp_idd_on_ma = %.6g", lp_idd_on * 1.0e3);
+    $display("model_lp_iip3_dbm = %.3f", lp_iip3_dbm);
     $finish(0);
   end
 

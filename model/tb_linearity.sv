@@ -31,11 +31,13 @@ module tb_linearity;
   real  rfin = 0.0, vdd = 0.0;
   real  rfout, idd;
   logic en = 1'b0;
+  logic lp = 1'b0;
 
   beglna #(.SAMPLE_PS(SAMPLE_PS)) dut (
     .rfin  (rfin),
     .rfout (rfout),
     .en    (en),
+    .lp    (lp),
     .vdd   (vdd),
     .idd   (idd)
   );
@@ -194,12 +196,12 @@ module tb_linearity;
     end
     $display("model_psat_dbm = %.3f", psat_dbm);
     $display("model_iip3_dbm = %.3f", iip3_dbm);
-    $display("model_iip3_analytic_dbm = %.3f", dut.iip3_dbm);
+    $display("model_iip3_analytic_dbm = %.3f", dut.iip3_dbm[0]);
     $display("# IIP3 extrapolated from two tones at %.1f dBm each, slopes over %.1f to %.1f dBm",
              first_pin, first_pin, first_pin + 2.0 * TWO_STEP);
     check("fundamental_slope", fundamental_slope, 1.0 - SLOPE_TOL, 1.0 + SLOPE_TOL);
     check("im3_slope", im3_slope, 3.0 - SLOPE_TOL, 3.0 + SLOPE_TOL);
-    check("iip3_dbm against the analytic value", iip3_dbm - dut.iip3_dbm, -ANALYTIC_TOL, ANALYTIC_TOL);
+    check("iip3_dbm against the analytic value", iip3_dbm - dut.iip3_dbm[0], -ANALYTIC_TOL, ANALYTIC_TOL);
 
     if (failures != 0) begin
       $display("FAIL  %0d checks", failures);

@@ -14,7 +14,9 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASE    = ROOT / "tests" / "cases" / "model_params_tt.txt"
 PATCH   = ROOT / "tests" / "cases" / "model_unknown_output.patch"
 FIGURES = ["model_gain_db", "model_nf_db", "model_wake_ns",
-           "model_idd_off_ua", "model_idd_on_ma", "model_iip3_dbm"]
+           "model_idd_off_ua", "model_idd_on_ma", "model_iip3_dbm",
+           "model_lp_gain_db", "model_lp_nf_db", "model_lp_rise_ns",
+           "model_lp_idd_on_ma", "model_lp_iip3_dbm"]
 
 
 # ==============================================================================
@@ -62,8 +64,9 @@ def edited(folder, name, lines):
 # Independent figures of the parameter file
 # ==============================================================================
 
-def expected(path):
-    """Gain and IIP3 from the terminal equations solved together, not from the cascade."""
+def expected(path, mode=""):
+    """Gain and IIP3 from the terminal equations solved together, not from the cascade.
+    mode is the stage's prefix, "lp_" for lp high."""
     table = parameters(path)
     number = {name: float(value) for name, value in table.items() if name != "corner"}
 
@@ -71,7 +74,8 @@ def expected(path):
         return complex(number[f"{name}_re"], number[f"{name}_im"])
 
     z0 = number["z0_ohm"]
-    y = np.array([[cplx("st_y11"), cplx("st_y12")], [cplx("st_y21"), cplx("st_y22")]])
+    y = np.array([[cplx(f"{mode}st_y11"), cplx(f"{mode}st_y12")],
+                  [cplx(f"{mode}st_y21"), cplx(f"{mode}st_y22")]])
     inp = np.array([[cplx("in_a"), cplx("in_b")], [cplx("in_c"), cplx("in_d")]])
     out = np.array([[cplx("out_a"), cplx("out_b")], [cplx("out_c"), cplx("out_d")]])
 
@@ -94,12 +98,13 @@ def expected(path):
 
     gain_db = 20 * math.log10(abs(voltages[3]))
     transfer = abs(voltages[1])
-    iip3_dbm = 10 * math.log10((number["st_vip3_v"] / transfer) ** 2 / (2 * z0) / 1e-3)
+    iip3_dbm = 10 * math.log10((number[f"{mode}st_vip3_v"] / transfer) ** 2 / (2 * z0) / 1e-3)
     return number, gain_db, iip3_dbm
 
 
 # Plain through matches and a stage matched to 50 ohm at both ports: 1 V at the
-# stage input, 0.2 S into 25 ohm, so 5 V across the load.
+# stage input, 0.2 S into 25 ohm, so 5 V across the load. With lp high the
+# stage keeps its match and drives 0.1 S, so 2.5 V.
 KNOWN_STAGE = {
     "corner": "known", "vdd_v": "2.2", "temp_c": "27", "freq_hz": "30e9", "z0_ohm": "50",
     **{f"{match}_{entry}_{part}": "1" if entry in "ad" and part == "re" else "0"
@@ -108,8 +113,13 @@ KNOWN_STAGE = {
     "st_y21_re": "-0.2", "st_y21_im": "0", "st_y22_re": "0.02", "st_y22_im": "0",
     "st_vip3_v": "0.05", "nf_db": "3", "wake_ns": "20", "off_ns": "10",
     "idd_on_a": "5e-3", "idd_off_a": "2e-9",
+    "lp_st_y11_re": "0.02", "lp_st_y11_im": "0", "lp_st_y12_re": "0", "lp_st_y12_im": "0",
+    "lp_st_y21_re": "-0.1", "lp_st_y21_im": "0", "lp_st_y22_re": "0.02", "lp_st_y22_im": "0",
+    "lp_st_vip3_v": "0.05", "lp_nf_db": "4", "lp_wake_ns": "25", "lp_off_ns": "10",
+    "lp_idd_on_a": "2.5e-3", "lp_rise_ns": "15", "lp_fall_ns": "10",
 }
 KNOWN_GAIN_DB = 20 * math.log10(5.0)
+KNOWN_LP_GAIN_DB = 20 * math.log10(2.5)
 KNOWN_IIP3_DBM = 10 * math.log10(0.05 ** 2 / 100 / 1e-3)
 
 
@@ -120,6 +130,9 @@ def known_file(folder):
 def test_expected_figures_of_a_known_stage(tmp_path):
     _, gain_db, iip3_dbm = expected(known_file(tmp_path))
     assert gain_db == pytest.approx(KNOWN_GAIN_DB, abs=1e-9)
+    assert iip3_dbm == pytest.approx(KNOWN_IIP3_DBM, abs=1e-9)
+    _, gain_db, iip3_dbm = expected(known_file(tmp_path), "lp_")
+    assert gain_db == pytest.approx(KNOWN_LP_GAIN_DB, abs=1e-9)
     assert iip3_dbm == pytest.approx(KNOWN_IIP3_DBM, abs=1e-9)
 
 
@@ -177,7 +190,15 @@ def case_lines():
      "not a 'name = value' line"),
     (lambda lines: [l.replace("= 10", "= 0") if l.startswith("off_ns") else l for l in lines],
      "must be positive"),
-], ids=["missing", "garbled", "text", "infinite", "twice", "unknown", "no_equals", "empty", "zero"])
+    (lambda lines: [l for l in lines if not l.startswith("lp_nf_db")], "lp_nf_db is missing"),
+    (lambda lines: [l for l in lines if not l.startswith("lp_st_y21_im")], "lp_st_y21_im is missing"),
+    (lambda lines: [l for l in lines if not l.startswith("lp_fall_ns")], "lp_fall_ns is missing"),
+    (lambda lines: [l.replace("= 15", "= 0") if l.startswith("lp_rise_ns") else l for l in lines],
+     "must be positive"),
+    (lambda lines: [l.replace("= 3.0e-3", "= 5.4e-3") if l.startswith("lp_idd_on_a") else l
+                    for l in lines], "must differ"),
+], ids=["missing", "garbled", "text", "infinite", "twice", "unknown", "no_equals", "empty", "zero",
+        "lp_missing", "lp_stage_missing", "lp_switch_missing", "lp_zero", "lp_same_current"])
 def test_bad_parameter_file_fails(testbench, tmp_path, change, message):
     path = edited(tmp_path, "params.txt", change(case_lines()))
     result = run(testbench, path)
@@ -209,6 +230,7 @@ def test_figures_match_the_parameter_file(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     value = figures(result)
     number, gain_db, iip3_dbm = expected(CASE)
+    _, lp_gain_db, lp_iip3_dbm = expected(CASE, "lp_")
 
     assert value["model_gain_db"] == pytest.approx(gain_db, abs=0.01)
     assert value["model_nf_db"] == pytest.approx(number["nf_db"], abs=0.15)
@@ -216,6 +238,12 @@ def test_figures_match_the_parameter_file(tmp_path):
     assert value["model_idd_off_ua"] == pytest.approx(number["idd_off_a"] * 1e6, rel=1e-3)
     assert value["model_idd_on_ma"] == pytest.approx(number["idd_on_a"] * 1e3, rel=1e-3)
     assert value["model_iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.05)
+
+    assert value["model_lp_gain_db"] == pytest.approx(lp_gain_db, abs=0.01)
+    assert value["model_lp_nf_db"] == pytest.approx(number["lp_nf_db"], abs=0.15)
+    assert 0.98 * number["lp_rise_ns"] <= value["model_lp_rise_ns"] <= number["lp_rise_ns"] + 0.001
+    assert value["model_lp_idd_on_ma"] == pytest.approx(number["lp_idd_on_a"] * 1e3, rel=1e-3)
+    assert value["model_lp_iip3_dbm"] == pytest.approx(lp_iip3_dbm, abs=0.05)
 
 
 def test_figures_of_a_known_stage(tmp_path):
@@ -229,6 +257,11 @@ def test_figures_of_a_known_stage(tmp_path):
     assert value["model_idd_off_ua"] == pytest.approx(2e-3, rel=1e-3)
     assert value["model_idd_on_ma"] == pytest.approx(5.0, rel=1e-3)
     assert value["model_iip3_dbm"] == pytest.approx(KNOWN_IIP3_DBM, abs=0.05)
+    assert value["model_lp_gain_db"] == pytest.approx(KNOWN_LP_GAIN_DB, abs=0.01)
+    assert value["model_lp_nf_db"] == pytest.approx(4.0, abs=0.15)
+    assert 0.98 * 15 <= value["model_lp_rise_ns"] <= 15.001
+    assert value["model_lp_idd_on_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert value["model_lp_iip3_dbm"] == pytest.approx(KNOWN_IIP3_DBM, abs=0.05)
 
 
 def test_figures_fail_on_a_bad_file(tmp_path):
@@ -236,6 +269,47 @@ def test_figures_fail_on_a_bad_file(tmp_path):
     lines = [l for l in case_lines() if not l.startswith("wake_ns")]
     result = run(build(folder, "tb_figures"), edited(tmp_path, "params.txt", lines))
     assert result.returncode != 0
+
+
+# ==============================================================================
+# Unknown lp
+# ==============================================================================
+
+# EN high with lp at X, then low: NaN while lp is X, and finite once the
+# wake-up and an lp fall time are over
+UNKNOWN_LP = """
+`timescale 1ps/1fs
+module tb_unknown_lp;
+  real  rfin = 1.0e-4, vdd = 2.2, rfout, idd;
+  logic en = 1'b1;
+  logic lp = 1'bx;
+
+  beglna dut (.rfin(rfin), .rfout(rfout), .en(en), .lp(lp), .vdd(vdd), .idd(idd));
+
+  initial begin
+    #1000.5;
+    $display("x rfout = %g", rfout);
+    $display("x idd = %g", idd);
+    lp = 1'b0;
+    #200000;
+    $display("low rfout = %g", rfout);
+    $display("low idd = %g", idd);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_unknown_lp_drives_nan(tmp_path):
+    folder = copy_model(tmp_path)
+    (folder / "model" / "tb_unknown_lp.sv").write_text(UNKNOWN_LP)
+    result = run(build(folder, "tb_unknown_lp"), known_file(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    value = {name: float(text) for name, text in
+             (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+    assert math.isnan(value["x rfout"]) and math.isnan(value["x idd"])
+    assert math.isfinite(value["low rfout"])
+    assert value["low idd"] == pytest.approx(5e-3, rel=1e-3)
 
 
 # ==============================================================================

@@ -144,6 +144,43 @@ def test_stage_refuses_collapsed_bias(tmp_path):
 
 
 # ==============================================================================
+# lp runs
+# ==============================================================================
+
+def lp_source(bench):
+    """The deck's lpmode default and the source and resistor that drive lp from it."""
+    lines = [line for line in (ROOT / "bench" / bench).read_text().splitlines()
+             if re.fullmatch(r"\.param\s+lpmode\s*=\s*0\s*", line)
+             or line.split()[:1] in (["Vlp"], ["Rlp"])]
+    assert len(lines) == 3, lines
+    return lines
+
+
+@pytest.mark.parametrize("bench", ["model_stage.spice", "model_noise.spice",
+                                   "model_macro.spice", "model_wake.spice"])
+@pytest.mark.parametrize("appended, lp_v", [([], 0.0), ([".param lpmode = 1"], 2.2)])
+def test_lp_after_end_overrides_the_default(tmp_path, bench, appended, lp_v):
+    """lp as the deck drives it, with lpmode = 1 after .end as the script appends it for an lp run."""
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(["known circuit", ".param vdd = 2.2", *lp_source(bench),
+                               "Rgate lp 0 1e12", ".control", "op", "print v(lp)", ".endc", ".end",
+                               *appended]) + "\n")
+    env = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.findall(r"^v\(lp\) = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout
+    assert float(found[0]) == pytest.approx(lp_v, abs=1e-6)
+
+
+@pytest.mark.parametrize("bench", ["model_match_in.spice", "model_match_out.spice"])
+def test_matches_do_not_depend_on_lp(bench):
+    """The script runs the match decks once, with no lp run."""
+    assert not re.search(r"\blp\b|lpmode", (ROOT / "bench" / bench).read_text())
+
+
+# ==============================================================================
 # Script refusals
 # ==============================================================================
 
