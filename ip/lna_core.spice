@@ -60,10 +60,13 @@ XRbl  c1  vss vss rppd w=0.5u l=142u
 * 28 mV at 2.4 V
 XMPd  dtop voff vdd  vdd sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
-* 1.27 kohm each, 0.33 mA at 2.4 V; half the Thevenin resistance of 2.5 kohm
-* halves the shift of Vb2 with Q2's base current (15 uA at slow_hot)
-XR1   dtop vdiv vss  rppd w=0.5u l=2.2u
-XR2   vdiv dd1  vss  rppd w=0.5u l=2.2u
+* about 1.3 kohm each, 0.33 mA at 2.4 V; half the Thevenin resistance of
+* 2.5 kohm halves the shift of Vb2 with Q2's base current (15 uA at slow_hot).
+* R1 is 2.3 um and R2 2.1 um to set Vb2 about 20 mV under the midpoint. With lp
+* high Q2 reaches 1% of its halved current at a lower Vbe, and from the
+* midpoint Vce1 peaked at 1.304 V on the enable edge at slow_hot, 2.4 V.
+XR1   dtop vdiv vss  rppd w=0.5u l=2.3u
+XR2   vdiv dd1  vss  rppd w=0.5u l=2.1u
 
 * 15 kohm in each diode's base lifts the string by Ib Rbd, so vdiv follows
 * Q2's base-current drop as beta moves over the corners

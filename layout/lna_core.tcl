@@ -58,8 +58,8 @@ set devices {
     {MNc4   sg13_hv_nmos {hb bgate vss vss}    4      0.45   1}
     {MNc1   sg13_hv_nmos {bias boff vss vss}   10     0.45   2}
     {MPd    sg13_hv_pmos {dtop voff vdd vdd}   80     0.45   8}
-    {R1     rppd         {dtop vdiv}           0.5    2.2    -}
-    {R2     rppd         {vdiv dd1}            0.5    2.2    -}
+    {R1     rppd         {dtop vdiv}           0.5    2.3    -}
+    {R2     rppd         {vdiv dd1}            0.5    2.1    -}
     {Qd1    npn13G2      {dd1 db1 dd2}         -      -      8}
     {Rbd1   rppd         {dd1 db1}             0.5    29     -}
     {Qd2    npn13G2      {dd2 db2 vss}         -      -      8}
