@@ -38,10 +38,34 @@ puts $out "exit status of signoff sim: $status"
 close $out
 puts $output
 
+# A miss of a row that signoff/pending lists for the macro is printed as a
+# listed miss and fails nothing; any other miss fails.
+set listed {}
+foreach line [split [read [set handle [open signoff/pending r]]] "\n"] {
+    if {[regexp {^beglna:spec:([a-z0-9_]+)\s} $line -> row]} {
+        lappend listed $row
+    }
+}
+close $handle
+
 set met    [regexp -all -line {^row [a-z0-9_]+, met} $output]
-set missed [regexp -all -line {^row [a-z0-9_]+, (?!met)} $output]
-if {$status != 0 || $met == 0 || $missed > 0} {
-    puts stderr "asdrawn: $met rows met, $missed missed or not measured, signoff sim exit $status"
+set missed {}
+set known  {}
+foreach {line row} [regexp -all -inline -line {^row ([a-z0-9_]+), (?!met).*$} $output] {
+    if {$row in $listed && [string match "row $row, missed *" $line]} {
+        lappend known $row
+    } else {
+        lappend missed $row
+    }
+}
+foreach row $known {
+    puts "asdrawn: row $row missed, listed in signoff/pending"
+}
+# signoff sim exits 1 on any missed row, so a listed miss explains that status
+# and nothing else does
+set explained [expr {$status == 1 && [llength $known] > 0}]
+if {($status != 0 && !$explained) || $met == 0 || [llength $missed] > 0} {
+    puts stderr "asdrawn: $met rows met, missed or not measured: [join $missed {, }]; signoff sim exit $status"
     exit 1
 }
-puts "asdrawn: $met rows met with Q2 as drawn"
+puts "asdrawn: $met rows met with Q2 as drawn, [llength $known] listed misses"

@@ -5,6 +5,8 @@
 from meas.common import Fault, Parser, mean, number, read_table, run
 from meas.wake import FINAL_WINDOW, crossings, settled
 
+GUARD = 1e-9
+
 parser = Parser(prog="meas.switch", description="Current settling after each edge of a mode pin")
 parser.add_argument("file")
 parser.add_argument("--current", required=True)
@@ -22,10 +24,12 @@ def measure(args):
         raise Fault(f"{args.control} does not both rise and fall across {args.vdd / 2:g} V")
 
     # Each edge settles towards the mean of the 10 ns before the next edge,
-    # or before the end of the record after the last one.
+    # or before the end of the record after the last one. The next edge's own
+    # gate charge reaches the current before the control crosses VDD/2, so the
+    # level ends GUARD ahead of that crossing.
     times  = {True: [], False: []}
     finals = {True: [], False: []}
-    ends = [at for at, _ in edges[1:]] + [time[-1]]
+    ends = [at - GUARD for at, _ in edges[1:]] + [time[-1]]
     for (edge, rising), end in zip(edges, ends):
         start = end - FINAL_WINDOW
         if start <= edge:

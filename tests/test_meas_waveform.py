@@ -130,6 +130,19 @@ def test_switch_pin_falling_first(tmp_path):
     assert result["level_ratio"] == pytest.approx(2.0, rel=1e-3)
 
 
+def test_switch_ignores_the_next_edge(tmp_path):
+    time, columns, args = switch_case()
+    columns["i(lo)"][(time > DOWN - 0.5e-9) & (time < DOWN)] *= 1.05
+    result = figures("switch", write_table(tmp_path / "edge.dat", time, columns), *args)
+    assert result["rise_ns"] == pytest.approx(expected_ns(2e-9, 12e-9, 2.4e-3, 2.4e-3), rel=0.01)
+
+
+def test_switch_disturbed_in_final_window(tmp_path):
+    time, columns, args = switch_case()
+    columns["i(lo)"][(time > DOWN - 6e-9) & (time < DOWN - 5e-9)] *= 1.05
+    refused("switch", write_table(tmp_path / "glitch.dat", time, columns), *args)
+
+
 def test_switch_pin_never_falls(tmp_path):
     time, columns, args = switch_case()
     columns["v(lp)"] = mode_pin(time, down=2 * END)
