@@ -38,11 +38,12 @@ puts $out "exit status of signoff sim: $status"
 close $out
 puts $output
 
-# A miss of a row that signoff/pending lists for the macro is printed as a
-# listed miss and fails nothing; any other miss fails.
+# A miss of a row that signoff/pending lists, for the macro (beglna) or for
+# this netlist alone (asdrawn), is printed as a listed miss and fails
+# nothing; any other miss fails.
 set listed {}
 foreach line [split [read [set handle [open signoff/pending r]]] "\n"] {
-    if {[regexp {^beglna:spec:([a-z0-9_]+)\s} $line -> row]} {
+    if {[regexp {^(?:beglna|asdrawn):spec:([a-z0-9_]+)\s} $line -> row]} {
         lappend listed $row
     }
 }

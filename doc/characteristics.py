@@ -202,8 +202,13 @@ def place(corner, sample, settings):
     parts = [corner]
     if sample is not None:
         parts.append(f"sample {sample}")
-    parts += [f"{value} {UNITS.get(name, name)}" if name in UNITS else f"{name}={value}"
-              for name, value in settings.items()]
+    for name, value in settings.items():
+        if name == "lpmode":
+            parts.append("lp high" if float(value) else "lp low")
+        elif name in UNITS:
+            parts.append(f"{value} {UNITS[name]}")
+        else:
+            parts.append(f"{name}={value}")
     return ", ".join(parts)
 
 

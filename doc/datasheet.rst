@@ -15,7 +15,8 @@ drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter
 stage under a common-base cascode gives the gain. A beta-helper current
 mirror sets the collector current from the chip's bias reference, and
 sg13_hv switches clamp both bases and open the reference input when the
-macro is disabled.
+macro is disabled. A low-power mode (lp high) halves the collector current
+for a receiver that listens at reduced gain (section 14).
 
 The input is matched by a DC block (Cin), a shunt coil (Lp) whose cold end
 is shorted by a 2 pF cap_cmim (Cb1), and a series coil (Ls). The output is
@@ -49,8 +50,8 @@ device terminals their series access inductance, as in the de-embedded
 transistor test structure of the 65-nm CMOS millimeter-wave design paper
 (Section III-B, Fig. 14). Lines and pads are in every testbench.
 
-The core, lna_core, holds the cascode, the mirror, the Vb2 divider and the
-enable switches. It is drawn in Magic from the kit's device generators, and
+The core, lna_core, holds the cascode, the mirror with the low-power
+mode's second reference, the Vb2 divider and the enable switches. It is drawn in Magic from the kit's device generators, and
 the testbenches simulate its extracted netlist (capacitance only). Magic extracts
 no inductance, so the straps inside the core are modelled outside it in
 ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
@@ -94,6 +95,10 @@ order.
    * - en
      - input
      - enable, active high, CMOS levels referred to VDD, gate load only
+   * - lp
+     - input
+     - low-power mode, active high, CMOS levels referred to VDD, gate load
+       only (section 14)
 
 3 Operating conditions
 ======================
@@ -181,9 +186,12 @@ rows, with the typical (tt) figure, the worst figure over the corners
 and mismatch samples, and where the worst was found. The figures come from
 ``signoff run signoff/beglna.toml`` on the circuit of this version, with
 lna_core simulated from its extracted layout. This run is called the
-sign-off run below. Its verdict is PASS, and every row was met. The rows
-model_gain and model_s21 come from the model (section 10), which takes its
-parameters from block runs on the extracted core at the same corner.
+sign-off run below. Its verdict is OPEN: every row of the specification and
+every other project row was met, and two rows of the low-power mode were
+missed and stand in the pending list (section 14). The rows model_gain,
+model_s21 and lp_model_gain come from the model (section 10), which takes
+its parameters from block runs on the extracted core at the same corner.
+Rows marked lp high are run with lp high, every other row with lp low.
 
 .. include:: characteristics.rst
 
@@ -212,7 +220,7 @@ Wake-up is the time from EN crossing VDD/2 to the last moment at which Q2's
 collector current leaves 1% of its final value, the mean of the 10 ns before
 EN falls. The testbench drives EN through 1 kohm with 100 ps edges, rising
 at 5 ns and falling at 205 ns. In the sign-off run the macro wakes in
-48.7 ns at tt and 68.9 ns at slow_hot, the slowest corner (extracted). The
+50.8 ns at tt and 68.7 ns at slow_hot, the slowest corner (extracted). The
 figure below shows Q2's collector current and EN at the four corners from
 the same run.
 
@@ -256,7 +264,7 @@ The cascode's own margin is held by the c2_margin row. The c2_port
 testbench replaces the output match by a 50 ohm port and reads the
 resistance looking back into Q2's collector from 40 to 200 GHz. Without
 Rser it was 1.24 ohm at fast_cold, set by the extracted capacitance on c1
-and c2. With Rser it is 4.12 ohm at fast_cold and 5.6 to 7.0 ohm at the
+and c2. With Rser it is 4.10 ohm at fast_cold and 5.6 to 7.0 ohm at the
 other corners in the sign-off run (extracted), and 4.37 ohm at the crossing
 of slow passives with fast transistors (``make crossings``, extracted). The
 sweep stops at 200 GHz, for which the ladders' sections are sized, and the
@@ -269,7 +277,7 @@ The noise figure is taken from .noise with a noiseless 50 ohm source and
 load, to which the source's 4kT0R at 290 K is added. The row is read at
 30 GHz, and the testbench sweeps 26 to 34 GHz. In the sign-off run the noise
 figure at 30 GHz is 3.24 dB at tt and 4.33 dB at slow_hot, the worst corner
-(extracted). It rises towards the low end of the band, to 5.27 dB at 26 GHz
+(extracted). It rises towards the low end of the band, to 5.28 dB at 26 GHz
 at slow_hot. The figure below shows the sweep at the four corners.
 
 .. image:: plot_noise.png
@@ -291,8 +299,14 @@ The extraction merges Q2's eight drawn instances into two devices, which
 changes its substrate capacitance and mismatch draws. ``make asdrawn`` holds
 the S-parameter rows to a copy of the extracted netlist with Q2 split back
 as drawn, and runs in ``make test``. Over the 20 seeds it reads S22 of
--8.21 dB at slow_cold, S11 of -10.32 dB at slow_hot and S21 of 13.75 dB at
-tt (``make asdrawn`` on this version, extracted core with Q2 as drawn).
+-8.01 dB at slow_cold and S11 of -10.05 dB at slow_hot (``make asdrawn`` on
+this version, extracted core with Q2 as drawn). S21 over the seeds, which
+the specification's row holds at every corner, reads 10.87 dB at slow_hot
+(sample 15) with Q2 as drawn, under its 11 dB, against 11.10 dB in the
+sign-off run. It stands in the pending list, and ``make asdrawn`` prints it
+as a listed miss. The same check read 10.86 dB on the version before the
+low-power mode, once the row ran at the four corners, so the gain margin
+over the seeds at slow_hot is the next design step.
 
 9 Bias reference and supply
 ===========================
@@ -340,8 +354,8 @@ The on-chip decoupling of the supply and of the bias node is listed below.
 
 model/beglna.sv is a timed real-number SystemVerilog model of the macro for
 Icarus Verilog (``iverilog -g2012``). It carries the gain at 30 GHz, the
-noise figure, the enable timing and the disabled current of one corner. Its
-ports are listed below.
+noise figure, the enable timing and the disabled current of one corner, in
+both modes. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +373,9 @@ ports are listed below.
    * - en
      - logic, input
      - enable, active high
+   * - lp
+     - logic, input
+     - low-power mode, active high
    * - vdd
      - real, input
      - supply, V, valid from 1.98 to 2.42 V
@@ -382,6 +399,15 @@ final at the wake-up time, and after EN falls they decay within the turn-off
 time. An unknown EN or a supply out of range drives NaN on rfout and idd,
 because real ports carry no X.
 
+The parameter file holds both modes. The stage's Y matrix, its input IP3,
+the noise figure, the wake-up and turn-off times and the enabled current are
+taken a second time with lp high, and the settling after lp rises and falls
+comes from the lp_switch testbench. When lp changes while the macro is
+enabled, the gain and the current move exponentially to the new mode's
+values and reach 1% of them at the measured switching times. The noise
+figure and IP3 change at the edge. An unknown lp drives NaN, as an unknown
+EN does.
+
 The table below compares the model with the transistors in the sign-off run
 (model from block runs on the extracted core, macro S21 from an .sp run on
 the extracted core).
@@ -397,39 +423,64 @@ the extracted core).
      - fast_cold
    * - S21 of the macro, transistors (dB)
      - 14.46
-     - 11.72
+     - 11.71
      - 15.22
-     - 17.16
+     - 17.17
    * - Gain of the model (dB)
-     - 14.36
-     - 11.66
+     - 14.35
+     - 11.65
      - 15.17
-     - 17.00
+     - 16.99
    * - Difference (dB)
-     - 0.098
-     - 0.055
-     - 0.046
-     - 0.161
+     - 0.104
+     - 0.059
+     - 0.050
+     - 0.172
    * - Noise figure of the model (dB)
-     - 3.21
-     - 4.34
-     - 2.60
+     - 3.20
+     - 4.33
+     - 2.58
      - 2.22
    * - Wake-up of the model (ns)
-     - 48.7
-     - 68.9
-     - 64.6
-     - 54.4
+     - 50.8
+     - 68.7
+     - 61.2
+     - 54.3
    * - Supply current enabled, model (mA)
-     - 5.44
+     - 5.43
      - 5.33
      - 5.19
      - 5.54
    * - Input IP3 of the model (dBm)
-     - -0.45
-     - 3.72
+     - -0.41
+     - 3.76
      - 0.30
-     - -4.90
+     - -4.85
+   * - S21 with lp high, transistors (dB)
+     - 10.95
+     - 7.94
+     - 12.31
+     - 14.10
+   * - Gain of the model with lp high (dB)
+     - 10.84
+     - 7.87
+     - 12.25
+     - 13.92
+   * - Difference with lp high (dB)
+     - 0.117
+     - 0.071
+     - 0.061
+     - 0.184
+   * - Noise figure of the model with lp high (dB)
+     - 3.67
+     - 4.95
+     - 2.82
+     - 2.40
+   * - Supply current with lp high, model (mA)
+     - 3.10
+     - 3.02
+     - 2.92
+     - 3.19
 
 The model's disabled current is taken at each corner's own temperature and
 is below 0.2 nA at all four. The specification's disabled-current row is
@@ -445,9 +496,10 @@ iip3, extracted). The model's compression point should be read with that
 offset.
 
 A self-checking testbench, model/tb_beglna.sv, runs in ``make test``. It
-exercises enable and disable and the supply at 2.0 and 2.4 V, checks the
-gain, wake-up, turn-off and disabled current against the parameter file it
-is given, and fails on any unknown or NaN output. A planted fault, Lo's
+exercises enable and disable and the supply at 2.0 and 2.4 V, toggles lp
+while enabled and while disabled, checks the gain of each mode, the
+wake-up, turn-off and switching times and the disabled current against the
+parameter file it is given, and fails on any unknown or NaN output. A planted fault, Lo's
 length mistyped (272 um for 372 um), moves the output match's block
 parameters, and the model's gain falls to 9.46 dB at slow_hot, under the
 model_s21 row (the sign-off's fault run, which applies the patch to a
@@ -456,11 +508,12 @@ copy).
 11 Layout
 =========
 
-lna_core is drawn by layout/lna_core.tcl and measures 436 x 58 um, 25,402 um2
+lna_core is drawn by layout/lna_core.tcl and measures 472 x 62 um, 29,380 um2
 by the area figure of ``signoff run signoff/lna_core.toml`` on the same
 commit. That run passes DRC with zero errors and LVS with a match. The cascode is at the left. Its
 bottom row holds Q1's eight instances with Qref in the middle, each Q2
-instance sits straight above its Q1, and the two halves of Cb2 are on top.
+instance sits straight above its Q1, with Qref2 above Qref between the two
+Q2 groups, and the two halves of Cb2 are on top.
 Every other device follows to the right in one bias row, with its cap_cmim
 over it.
 
@@ -513,6 +566,10 @@ The core's pins are listed below.
      - Metal4
      - right edge
      - en port
+   * - lp
+     - Metal4
+     - right edge
+     - lp port
 
 12 Gain and noise budget
 ========================
@@ -671,3 +728,118 @@ sets the main figures beside those of the same testbenches at the Q of 10.
      - 48.7 ns
      - 68.9 ns
      - 68.9 ns
+
+14 Low-power mode
+=================
+
+With lp high the collector current is halved, for a receiver that listens
+at reduced gain. A second reference, Qref2 (one npn13G2 emitter, drawn
+above Qref between the Q1 halves), joins the mirror through a 10 um
+sg13_hv NMOS in its base feed, with its own base resistor equal to Rbref.
+The mirror then runs 16:2, and each reference sits at Q1's current density.
+The switch carries only Qref2's base current, so its drop (0.4 mV at
+slow_hot) is about a fifth of the base resistor's. A weak sg13_hv clamp holds
+Qref2's base at vss while lp is low, and a two-inverter buffer releases the
+clamp one stage before the switch closes. The RF path, the match and Vb2
+are the same in both modes, and every row of the specification is held with
+lp low. lp may change while the macro is enabled or disabled. With EN low
+the mode changes nothing, and the disabled current is the same in both
+modes.
+
+The table below gives the mode's rows from the sign-off run (extracted).
+Power is held at tt, once nominal and once over the 20 mismatch seeds. The
+switching time is the larger of the settling after lp rises and after it
+falls, in a transient that toggles lp while the macro is enabled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Row, lp high
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Supply power (mW)
+     - at most 7
+     - 6.81
+     -
+     -
+     -
+   * - Supply power, worst of 20 seeds (mW)
+     - at most 7
+     - 7.47 (missed)
+     -
+     -
+     -
+   * - S21 at 30 GHz (dB)
+     - at least 8
+     - 10.95
+     - 7.94 (missed)
+     - 12.31
+     - 14.10
+   * - S11, 28 to 32 GHz (dB)
+     - at most -8
+     - -13.90
+     - -12.26
+     - -11.66
+     - -12.20
+   * - S22, 28 to 32 GHz (dB)
+     - at most -8
+     - -12.22
+     - -10.57
+     - -9.65
+     - -9.19
+   * - Noise figure at 30 GHz (dB)
+     - at most 6
+     - 3.65
+     - 4.95
+     - 2.84
+     - 2.45
+   * - Rollett K, 0.1 to 200 GHz
+     - at least 1
+     - 4.78
+     - 6.43
+     - 4.08
+     - 3.54
+   * - Switching time, lp toggled while enabled (ns)
+     - at most 100
+     - 12.7
+     - 11.5
+     - 13.4
+     - 15.1
+   * - Wake-up from EN (ns)
+     - at most 100
+     - 50.3
+     - 67.7
+     - 61.8
+     - 37.5
+   * - Largest Vce at 2.4 V, operating point (V)
+     - at most 1.3
+     - 1.245
+     - 1.252
+     - 1.242
+     - 1.236
+   * - Largest Vce at 2.4 V, enable edges (V)
+     - at most 1.3
+     - 1.264
+     - 1.287
+     - 1.243
+     - 1.245
+
+Edwards-Sinsky mu stays at 1 or more up to 200 GHz at every corner, the
+disabled current at 85 C is at most 1.3 nA, the reference pin keeps at
+least 0.276 V below VDD at 2.0 V, and the reference step overshoots by
+under 0.01% (sign-off run, extracted). The model's gain with lp high agrees
+with the transistors within 0.184 dB (section 10). A planted fault, Qref2's
+clamp driven from lpon in place of lpoff, leaves Qref2 off with lp high and
+takes the mode's power to about 12 mW, which fails lp_power.
+
+Two rows are missed and stand in the pending list. Over the mismatch seeds
+the mode draws up to 7.47 mW, because the two single-emitter references
+spread its current by about 8% (1 sigma) and 0.69 mA of the reference,
+divider and helper currents does not scale with the mode. At slow_hot S21
+is 7.94 dB (7.83 dB with Q2 as drawn), and more current would fail the
+power row. Three attempts at each, and the analysis, are recorded in the
+project's note on the mode's power and gain (doc/notes/lp-power-gain.rst).

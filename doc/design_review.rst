@@ -570,9 +570,9 @@ the sign-off run. R15 to R17 come from that reading. The plan beyond the
 specification (the lines and coils solved by EM, the whole macro drawn, a
 low-power mode) was then given with the specification to one reviewer who
 had no part in it, who worked failing cases by hand from the kit's files.
-E1 to E5 are its findings, each checked before the plan was changed. E2, E3
-and E5 belong to the steps that draw the macro and add the low-power mode,
-and stay open until those steps are built.
+E1 to E5 are its findings, each checked before the plan was changed. E2
+was built with the low-power mode. E3 and E5 belong to the step that draws
+the macro and stay open until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -633,8 +633,12 @@ and stay open until those steps are built.
      - A switch in the second reference transistor's emitter leaves the
        low-power mirror near 16:1.5.
      - serious
-     - Open. It belongs to the low-power mode, which is not built yet.
-     - none yet
+     - Qref2's emitter is on vss, with its own base resistor equal to
+       Rbref, a 10 um sg13_hv NMOS in its base feed (0.4 mV of drop at
+       slow_hot against Rbref2's 2.1 mV) and a clamp on its base while lp
+       is low. The ratio reads 7.86 to 8.05 over the corners.
+     - lp_power, lp_power_mismatch (missed over the seeds, listed), the
+       fault lp_clamp_polarity
    * - E3
      - The kit's slit rule sits in its density deck, which a macro that
        leaves fill to the chip cannot pass, so a solid ground would pass

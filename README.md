@@ -1,6 +1,6 @@
 # beglna
 
-beglna is a 30 GHz low-noise amplifier hard macro in IHP SG13G2 for the receive front end of a millimetre-wave radio. It takes a 50 ohm RF source and drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter stage under a common-base cascode gives the gain. A beta-helper mirror sets the collector current from the chip's bias reference, and sg13_hv switches power the macro down.
+beglna is a 30 GHz low-noise amplifier hard macro in IHP SG13G2 for the receive front end of a millimetre-wave radio. It takes a 50 ohm RF source and drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter stage under a common-base cascode gives the gain. A beta-helper mirror sets the collector current from the chip's bias reference, sg13_hv switches power the macro down, and a low-power mode (lp high) switches a second reference into the mirror to halve the collector current.
 
 Every interconnect is a slow-wave coplanar waveguide with floating shield strips, and the coplanar ground plane is the circuit's ground. The cross-section (a 16 um TopMetal2 signal in 16 um gaps, over floating TopMetal1 strips) was solved with the field solver Palace (`make em`, runs/em.txt): Z0 of 45.03 ohm and eeff of 8.762 at 30 GHz. Each line and coil is simulated as a twelve-section RLGC ladder at that Z0 and eeff and at its own length, with a Q of 10 at 30 GHz and a loss from alpha = R/(2 Z0), after the Low-Loss Single and Differential Semi-Coaxial Interconnects in Standard CMOS Process paper (Section III-A, Eq. (1), Fig. 4). The coils Lp and Lo are stubs of the same line, shorted at their far ends by Cb1 and Cdd. The pads carry their capacitance and the device terminals their access inductance, as in the de-embedded transistor test structure of the 65-nm CMOS millimeter-wave design paper (Section III-B, Fig. 14). Lines and pads are in every bench.
 
@@ -14,7 +14,7 @@ Every interconnect is a slow-wave coplanar waveguide with floating shield strips
                                     └ e1, gb2 ─ straps ─ ground plane
 ```
 
-lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generators and npn13G2 cells, and every bench simulates its extracted netlist (capacitance only). Magic extracts no inductance, so each strap inside the core (b1, e1, c2 and Cb2's loop to gb2) stands outside it in ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. A 3.3 ohm rppd in series with Q2's collector, outside the core, keeps the real part seen back into the cascode at several ohms up to 200 GHz. The core measures 436 x 58 um (25,402 um2 from the sign-off's area figure). The datasheet is doc/datasheet.rst.
+lna_core is drawn in Magic by layout/lna_core.tcl from the kit's device generators and npn13G2 cells, and every bench simulates its extracted netlist (capacitance only). Magic extracts no inductance, so each strap inside the core (b1, e1, c2 and Cb2's loop to gb2) stands outside it in ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. A 3.3 ohm rppd in series with Q2's collector, outside the core, keeps the real part seen back into the cascode at several ohms up to 200 GHz. The core measures 472 x 62 um (29,380 um2 from the sign-off's area figure). The datasheet is doc/datasheet.rst.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -22,45 +22,63 @@ The macro has no synthesised logic. Its only supply is 2.0 V to 2.4 V and the ki
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/beglna.toml` on this version, which reads SIGNOFF PASS. lna_core is simulated from its extracted layout (Magic, capacitance only) with the strap elements of ip/stage.spice, at the four corners of the kit's models. The worst corner or mismatch sample is named, and the source column says whether a figure comes from the extracted core or from the model, whose parameters come from block runs on the extracted core at the same corner.
+The figures below come from `signoff run signoff/beglna.toml` on this version, which reads SIGNOFF OPEN: every row of the specification and every other project row is met, and two rows of the low-power mode are missed and listed in signoff/pending. lna_core is simulated from its extracted layout (Magic, capacitance only) with the strap elements of ip/stage.spice, at the four corners of the kit's models. The worst corner or mismatch sample is named, and the source column says whether a figure comes from the extracted core or from the model, whose parameters come from block runs on the extracted core at the same corner. Every row in this table is run with lp low.
 
 | Row | Limit | Worst | Where | Source |
 |-----|-------|-------|-------|--------|
 | Gain of a 30 GHz tone 100 ns after enable, tt | at least 11 dB | 14.3 dB | tt | extracted |
-| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 11.55 dB | slow_hot | extracted |
-| S21 at 30 GHz | at least 11 dB | 11.72 dB | slow_hot | extracted |
+| Gain of a 30 GHz tone 100 ns after enable | at least 11 dB | 11.54 dB | slow_hot | extracted |
+| S21 at 30 GHz | at least 11 dB | 11.71 dB | slow_hot | extracted |
 | S11, 28 to 32 GHz | at most -8 dB | -10.9 dB | slow_hot | extracted |
 | S22, 28 to 32 GHz | at most -8 dB | -9.6 dB | slow_cold | extracted |
-| Rollett K, 0.1 to 60 GHz | above 1 | 2.94 | fast_cold | extracted |
+| Rollett K, 0.1 to 60 GHz | above 1 | 2.95 | fast_cold | extracted |
 | Determinant magnitude, 0.1 to 60 GHz | below 1 | 0.992 | fast_cold | extracted |
 | Edwards-Sinsky mu, 0.1 to 60 GHz | at least 1 | 1.000003 (at 0.1 GHz, behind the DC blocks; 1.0008 above 1 GHz) | fast_cold | extracted |
-| Rollett K, 0.1 to 200 GHz | at least 1 | 2.94 | fast_cold | extracted |
+| Rollett K, 0.1 to 200 GHz | at least 1 | 2.95 | fast_cold | extracted |
 | Edwards-Sinsky mu, 0.1 to 200 GHz | at least 1 | 1.000003 (at 0.1 GHz; 1.0008 above 1 GHz) | fast_cold | extracted |
-| Resistance back into Q2's collector, 40 to 200 GHz | at least 3 ohm | 4.12 ohm | fast_cold | extracted |
-| Noise figure at 30 GHz, .noise | at most 5.5 dB | 4.33 dB | slow_hot | extracted |
-| Wake-up, enable to collector current within 1% | at most 100 ns | 68.9 ns | slow_hot | extracted |
+| Resistance back into Q2's collector, 40 to 200 GHz | at least 3 ohm | 4.10 ohm | fast_cold | extracted |
+| Noise figure at 30 GHz, .noise | at most 5.5 dB | 4.34 dB | slow_hot | extracted |
+| Wake-up, enable to collector current within 1% | at most 100 ns | 68.7 ns | slow_hot | extracted |
 | Disabled supply-pin current at 85 C | at most 5 uA | 1.3 nA | fast_cold | extracted |
-| Power, tt | at most 20 mW | 12.0 mW | tt | extracted |
-| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.249 V | slow_hot | extracted |
-| Largest Vce of any npn13G2 at 2.4 V | at most 1.3 V | 1.249 V | slow_hot | extracted |
-| Largest Vce of Q1, Q2 and the helper on the enable edges at 2.4 V | at most 1.3 V | 1.282 V | slow_hot | extracted |
+| Power, tt | at most 20 mW | 11.9 mW | tt | extracted |
+| Largest cascode Vce at 2.4 V | at most 1.3 V | 1.267 V | slow_hot | extracted |
+| Largest Vce of any npn13G2 at 2.4 V | at most 1.3 V | 1.267 V | slow_hot | extracted |
+| Largest Vce of Q1, Q2 and the helper on the enable edges at 2.4 V | at most 1.3 V | 1.270 V | slow_hot | extracted |
 | Reference pin below VDD at 2.0 V | at least 0.15 V | 0.254 V | slow_cold | extracted |
 | Ringing after enable, either port open or shorted | at most 1% | 0.0002% | slow_hot | extracted |
 | Collector-current overshoot on a 10% reference step | at most 10% | 0.008% | fast_cold | extracted |
-| S21 over 20 mismatch seeds, tt | at least 11 dB | 14.0 dB | tt, sample 16 | extracted |
-| Power over 20 mismatch seeds, tt | at most 20 mW | 14.2 mW | tt, sample 15 | extracted |
-| S11 over 20 mismatch seeds at each corner | at most -8 dB | -9.9 dB | slow_hot, sample 3 | extracted |
-| S22 over 20 mismatch seeds at each corner | at most -8 dB | -8.6 dB | fast_cold, sample 7 | extracted |
-| Model gain against the transistors at 30 GHz | within 0.5 dB | 0.161 dB | fast_cold | model and extracted |
-| Model gain at 30 GHz | at least 11 dB | 11.66 dB | slow_hot | model |
-| Noise figure, stretch, tt | at most 4 dB | 3.24 dB | tt | extracted |
-| Input IP3, stretch, tt | at least -8 dBm | -2.2 dBm | tt | extracted |
+| S21 over 20 mismatch seeds at each corner | at least 11 dB | 11.10 dB | slow_hot, sample 19 | extracted |
+| Power over 20 mismatch seeds, tt | at most 20 mW | 13.8 mW | tt, sample 20 | extracted |
+| S11 over 20 mismatch seeds at each corner | at most -8 dB | -9.8 dB | slow_hot, sample 20 | extracted |
+| S22 over 20 mismatch seeds at each corner | at most -8 dB | -8.6 dB | slow_cold, sample 11 | extracted |
+| Model gain against the transistors at 30 GHz | within 0.5 dB | 0.172 dB | fast_cold | model and extracted |
+| Model gain at 30 GHz | at least 11 dB | 11.65 dB | slow_hot | model |
+| Noise figure, stretch, tt | at most 4 dB | 3.25 dB | tt | extracted |
+| Input IP3, stretch, tt | at least -8 dBm | -2.26 dBm | tt | extracted |
 
-The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.270 V (slow_hot) on its extracted netlist. Three planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, Lo's length mistyped (272 um for 372 um) pulls the model's gain under 11 dB through the output match's block parameters, and a Via1 left out of Qref's collector fails LVS.
+The low-power mode's rows are the project's own, run with lp high at every corner unless noted, in the same sign-off run. The datasheet's section 14 gives each corner.
 
-One item stands in signoff/pending, which CI prints. The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.21 dB at slow_cold and S21 over the tt seeds of 13.75 dB. The datasheet and its plots are generated from the sign-off run of this version.
+| Row, lp high | Limit | Worst | Where | Source |
+|-----|-------|-------|-------|--------|
+| Power, tt | at most 7 mW | 6.81 mW | tt | extracted |
+| Power over 20 mismatch seeds, tt | at most 7 mW | 7.47 mW, missed | tt, sample 20 | extracted |
+| S21 at 30 GHz | at least 8 dB | 7.94 dB, missed | slow_hot | extracted |
+| S11 and S22, 28 to 32 GHz | at most -8 dB | -11.7 and -9.2 dB | slow_cold, fast_cold | extracted |
+| Noise figure at 30 GHz, .noise | at most 6 dB | 4.95 dB | slow_hot | extracted |
+| Rollett K and mu, 0.1 to 200 GHz | at least 1 | 3.54 and 1.000003 | fast_cold | extracted |
+| lp toggled while enabled, to collector current within 1% | at most 100 ns | 15.1 ns | fast_cold | extracted |
+| Wake-up | at most 100 ns | 67.7 ns | slow_hot | extracted |
+| Largest Vce at 2.4 V, operating point and enable edges | at most 1.3 V | 1.252 and 1.287 V | slow_hot | extracted |
+| Disabled supply-pin current at 85 C | at most 5 uA | 1.3 nA | fast_cold | extracted |
+| Model gain against the transistors | within 0.5 dB | 0.184 dB | fast_cold | model and extracted |
 
-`make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.11 dB and a noise figure of 4.61 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.37 ohm with slow passives and fast transistors. `make iip3` reads an input IP3 of -2.25 dBm at tt (runs/iip3.txt, extracted). `make linearity` runs the model on the tt parameters (runs/model_linearity.txt, model); it reads an input 1 dB compression point of -10.1 dBm and an input IP3 of -0.45 dBm, about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
+The mode's two misses follow from one trade. At half current the stage's gain at slow_hot is a tenth of a decibel short of 8 dB, while the two single-emitter references spread the mode's current by about 8% (1 sigma), so the worst of the seeds passes 7 mW. Three attempts at each are recorded in doc/notes/lp-power-gain.rst, and both rows stay in signoff/pending.
+
+The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.289 V (slow_hot) on its extracted netlist. Four planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, Lo's length mistyped (272 um for 372 um) pulls the model's gain under 11 dB through the output match's block parameters, Qref2's clamp driven from the wrong polarity takes the low-power mode's power to about 12 mW, and a Via1 left out of Qref's collector fails LVS.
+
+The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows, the low-power mode's among them, to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.01 dB at slow_cold and S11 over the seeds of -10.05 dB at slow_hot. It also reads S21 over the seeds of 10.87 dB at slow_hot (sample 15), under the specification's 11 dB, which the lock holds at every corner since 2026-12-23; the extraction's merged Q2 reads 11.10 dB there and passes the sign-off. The version before the low-power mode read 10.86 dB in the same check. That miss and the mode's S21 as drawn (7.83 dB) are printed by `make asdrawn` as listed misses and stand in signoff/pending. Winning gain margin over the seeds at slow_hot is the next design step.
+
+`make crossings`, `make iip3`, `make em-rows` and `make linearity` were last run on the version before the low-power mode, and their records in runs/ are from that version (named in each record). On it, `make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.11 dB and a noise figure of 4.61 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.37 ohm with slow passives and fast transistors. `make iip3` read an input IP3 of -2.25 dBm at tt (runs/iip3.txt, extracted), and the sign-off run of this version reads -2.26 dBm. `make linearity` ran the model on the tt parameters (runs/model_linearity.txt, model); it read an input 1 dB compression point of -10.1 dBm and an input IP3 of -0.45 dBm, about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
 
 The field-solver record is runs/em.txt (`make em`, Palace, surface-impedance conductors). The cross-section reads Z0 of 45.03 ohm, eeff of 8.762 and a Q of 13.8 at 30 GHz, against the specification's Q of 10 that every bench uses; the Q moved 1.45% between two mesh densities. Every solve stayed under 18 minutes and 15.1 GB on 8 cores. `make em-rows` ran the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q, and every row held (runs/em_rows.txt). The datasheet's section 13 gives the lines and coils.
 
@@ -76,6 +94,7 @@ The subcircuit beglna in ip/beglna.spice has these ports, in this order.
 | vss   | ground    | coplanar ground plane, circuit reference and substrate |
 | iref  | input     | bias reference, 300 uA sourced into the pin from a generator on the same supply (which cannot drive the pin above VDD), with at least 0.15 V across the source |
 | en    | input     | active high, CMOS levels referred to VDD, gate load only |
+| lp    | input     | low-power mode, active high, CMOS levels referred to VDD, gate load only; halves the collector current |
 
 ## 3 Use
 
