@@ -53,7 +53,7 @@ set met    [regexp -all -line {^row [a-z0-9_]+, met} $output]
 set missed {}
 set known  {}
 foreach {line row} [regexp -all -inline -line {^row ([a-z0-9_]+), (?!met).*$} $output] {
-    if {$row in $listed && [string match "row $row, missed *" $line]} {
+    if {$row in $listed && [string match "row $row, missed*" $line]} {
         lappend known $row
     } else {
         lappend missed $row

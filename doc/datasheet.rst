@@ -488,10 +488,10 @@ held at 85 C on the transistors (section 5).
 
 Records too long for CI use the model. ``make linearity`` runs the model on
 the tt parameters of the extracted core and writes runs/model_linearity.txt.
-It reads an input 1 dB compression point of -10.1 dBm and an input IP3 of
--0.45 dBm (model). The model's IP3 comes from the stage's DC cubic and
+It reads an input 1 dB compression point of -10.05 dBm and an input IP3 of
+-0.41 dBm (model). The model's IP3 comes from the stage's DC cubic and
 leaves out the charge nonlinearity at 30 GHz, so it is about 2 dB above the
--2.25 dBm of the two-tone transient on the transistors at tt (stretch row
+-2.26 dBm of the two-tone transient on the transistors at tt (stretch row
 iip3, extracted). The model's compression point should be read with that
 offset.
 

@@ -766,18 +766,23 @@ figure with L1 and L3 counted (about 4.5 dB), and the disabled current.
 7 Status
 ========
 
-Every covering row above was met in `signoff run signoff/beglna.toml` on
-this version, which reads SIGNOFF PASS with lna_core simulated from its
-extracted layout and every line and coil on the field solver's
-cross-section, and `signoff run signoff/lna_core.toml` reads SIGNOFF PASS.
-The figures are in the results table of the README and in the datasheet.
-The Q2 base loop (R9, R10) keeps 4.12 ohm into c2 at fast_cold and 4.37 ohm
-at the worst crossing, held by the row c2_margin. The match over mismatch
-(R14) is met as extracted (S22 over the seeds -8.61 dB at fast_cold) and, by
-`make asdrawn` in `make test`, with Q2 split back into its drawn instances
-(-8.21 dB at slow_cold). One item stays in signoff/pending, the tool row on
-the extraction's merge of Q2. The crossing runs of `make crossings` are kept
-in runs/crossings.txt, the field-solver runs in runs/em.txt and
-runs/em_drc.txt, and the rows at the solver's Q in runs/em_rows.txt. E2,
-E3, E5, L3 and L7 stay open for the steps that draw the macro and add the
-low-power mode.
+`signoff run signoff/beglna.toml` on this version reads SIGNOFF OPEN with
+lna_core simulated from its extracted layout and every line and coil on the
+field solver's cross-section. Every row of the specification and every
+other project row is met, and two rows of the low-power mode (E2) are
+missed and stand in signoff/pending: its power over the mismatch seeds
+(7.47 mW against 7 mW) and its S21 at slow_hot (7.94 dB against 8 dB), with
+three recorded attempts at each in doc/notes/lp-power-gain.rst.
+`signoff run signoff/lna_core.toml` reads SIGNOFF PASS. The figures are in
+the results table of the README and in the datasheet. The Q2 base loop (R9,
+R10) keeps 4.10 ohm into c2 at fast_cold, held by the row c2_margin. The
+match over mismatch (R14) is met as extracted (S22 over the seeds -8.62 dB
+at slow_cold) and, by `make asdrawn` in `make test`, with Q2 split back
+into its drawn instances (-8.01 dB at slow_cold). With Q2 as drawn, S21
+over the seeds at slow_hot reads 10.87 dB, under the 11 dB that the lock
+holds at every corner since 2026-12-23 (11.10 dB as extracted). It stands
+in signoff/pending and belongs to the gain margin over the seeds, which
+is the next design step. The crossing runs of `make crossings` are kept in
+runs/crossings.txt, the field-solver runs in runs/em.txt and
+runs/em_drc.txt, and the rows at the solver's Q in runs/em_rows.txt. E3,
+E5, L3 and L7 stay open for the step that draws the macro.

@@ -93,7 +93,8 @@ foreach {instance file} {XLp match_in.spice XLo match_out.spice XLs match_in.spi
 # Rows that the specification judges at one corner only, which a run at
 # another corner would print against the wrong corner
 set single [dict create]
-foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} [slurp [file join $root signoff beglna.limits.toml]]] \x01] 1 end] {
+set limits [slurp [file join $root signoff beglna.limits.toml]][slurp [file join $root signoff parts lp.toml]]
+foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $limits] \x01] 1 end] {
     if {[regexp -line {^name\s*=\s*"(\S+)"} $block -> row] && [regexp -line {^corners\s*=\s*\[\s*"(\S+)"\s*\]} $block -> only]} {
         dict set single $row $only
     }
@@ -113,7 +114,10 @@ proc simulate {tree bench corner} {
             lappend kept $row
         }
     }
-    if {$status || [llength $kept] == 0} {
+    # signoff sim exits 1 when a row is missed; the missed row is kept, and
+    # only a run that missed nothing and still failed, or printed nothing, fails
+    set missed [llength [lsearch -all -regexp $kept {^row .*, missed}]]
+    if {($status && !$missed) || [llength $kept] == 0} {
         lappend kept "FAILED: signoff sim exited with an error or printed no figure: [string range $out 0 400]"
         return [list 0 $kept]
     }

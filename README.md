@@ -78,9 +78,9 @@ The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which
 
 The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows, the low-power mode's among them, to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.01 dB at slow_cold and S11 over the seeds of -10.05 dB at slow_hot. It also reads S21 over the seeds of 10.87 dB at slow_hot (sample 15), under the specification's 11 dB, which the lock holds at every corner since 2026-12-23; the extraction's merged Q2 reads 11.10 dB there and passes the sign-off. The version before the low-power mode read 10.86 dB in the same check. That miss and the mode's S21 as drawn (7.83 dB) are printed by `make asdrawn` as listed misses and stand in signoff/pending. Winning gain margin over the seeds at slow_hot is the next design step.
 
-`make crossings`, `make iip3`, `make em-rows` and `make linearity` were last run on the version before the low-power mode, and their records in runs/ are from that version (named in each record). On it, `make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every binding row held there. The thinnest figures were S21 of 11.11 dB and a noise figure of 4.61 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.37 ohm with slow passives and fast transistors. `make iip3` read an input IP3 of -2.25 dBm at tt (runs/iip3.txt, extracted), and the sign-off run of this version reads -2.26 dBm. `make linearity` ran the model on the tt parameters (runs/model_linearity.txt, model); it read an input 1 dB compression point of -10.1 dBm and an input IP3 of -0.45 dBm, about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
+The records too long for CI were run on this version. `make crossings` ran the shortest benches on the extracted core at four corners outside the locked ones: slow and cold at 2.4 V, fast and hot at 2.0 V, and the passives at one extreme with the transistors at the other (runs/crossings.txt). Every row of the specification and every other project row held there in both modes, except lp_s21, which stands in signoff/pending. The thinnest figures were S21 of 11.10 dB and a noise figure of 4.61 dB (over the 4 dB stretch figure, which is set at tt) with fast passives and slow transistors at 85 C and 2.0 V, and a resistance into c2 of 4.35 ohm with slow passives and fast transistors. With lp high the same crossings read S21 of 7.34 dB with fast passives and slow transistors (lp_s21, listed), and up to 7.52 mW of power at the 2.4 V crossings, where the mode's power row, which is set at tt, does not bind. `make iip3` reads an input IP3 of -2.26 dBm at tt (runs/iip3.txt, extracted). `make em-rows` ran the sparam, noise and wake rows at tt and slow_hot in both modes with every ladder at the field solver's Q, and every row held there (runs/em_rows.txt); lp_s21 at slow_hot reads 8.23 dB at the solver's Q against 7.94 dB at the Q of 10. `make linearity` ran the model on the tt parameters (runs/model_linearity.txt, model); it reads an input 1 dB compression point of -10.05 dBm and an input IP3 of -0.41 dBm, about 2 dB above the transistors' two-tone figure because the model's cubic comes from the stage's DC transfer.
 
-The field-solver record is runs/em.txt (`make em`, Palace, surface-impedance conductors). The cross-section reads Z0 of 45.03 ohm, eeff of 8.762 and a Q of 13.8 at 30 GHz, against the specification's Q of 10 that every bench uses; the Q moved 1.45% between two mesh densities. Every solve stayed under 18 minutes and 15.1 GB on 8 cores. `make em-rows` ran the sparam, noise and wake rows at tt and slow_hot with every ladder at the solver's Q, and every row held (runs/em_rows.txt). The datasheet's section 13 gives the lines and coils.
+The field-solver record is runs/em.txt (`make em`, Palace, surface-impedance conductors), which was not rerun, because the lines and coils did not change. The cross-section reads Z0 of 45.03 ohm, eeff of 8.762 and a Q of 13.8 at 30 GHz, against the specification's Q of 10 that every bench uses; the Q moved 1.45% between two mesh densities. Every solve stayed under 18 minutes and 15.1 GB on 8 cores. The datasheet's section 13 gives the lines and coils.
 
 ## 2 Ports
 
@@ -115,7 +115,7 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 |------|----------|
 | ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, supply, lna_core (cascode, mirror, switches), swcpw (line ladder), coil (shorted stub), pad |
 | bench/ | ngspice testbenches, one a file, the block decks of the model's parameter run, and the supply and bias fixture |
-| meas/ | S-parameter, K, wake-up, ringing, tone and IP3 measurements on scikit-rf and NumPy, and the line and coil extraction from the field solver's S-parameters |
+| meas/ | S-parameter, K, wake-up, mode switch, ringing, tone and IP3 measurements on scikit-rf and NumPy, and the line and coil extraction from the field solver's S-parameters |
 | em/ | the S-CPW test structures, their Palace models, the field-solver runs, the kit's DRC of the structures, and the run of the rows at the solver's Q |
 | model/ | the real-number SystemVerilog model, its testbenches, and params.tcl, which makes its parameters at each corner and compares it with the transistors |
 | layout/ | the Magic script of the drawn core, the kit npn cells, the EXTBlock step and the picture script |
