@@ -41,13 +41,8 @@ puts $output
 # A miss of a row that signoff/pending lists, for the macro (beglna) or for
 # this netlist alone (asdrawn), is printed as a listed miss and fails
 # nothing; any other miss fails.
-set listed {}
-foreach line [split [read [set handle [open signoff/pending r]]] "\n"] {
-    if {[regexp {^(?:beglna|asdrawn):spec:([a-z0-9_]+)\s} $line -> row]} {
-        lappend listed $row
-    }
-}
-close $handle
+source signoff/listed.tcl
+set listed [listed_rows {beglna asdrawn}]
 
 set met    [regexp -all -line {^row [a-z0-9_]+, met} $output]
 set missed {}

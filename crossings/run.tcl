@@ -43,12 +43,8 @@ puts $out "exit status of signoff sim: $status"
 close $out
 
 # a binding row that signoff/pending lists for the macro is counted apart
-set listed {}
-set handle [open signoff/pending r]
-foreach line [split [read $handle] "\n"] {
-    if {[regexp {^beglna:spec:([a-z0-9_]+)\s} $line -> row]} { lappend listed $row }
-}
-close $handle
+source signoff/listed.tcl
+set listed [listed_rows beglna]
 
 set misses  0
 set printed 0

@@ -145,7 +145,15 @@ foreach {title tree} [list "== field-solver Q" $copy "== Q of 10, as signed off"
     }
     lappend lines ""
 }
-set missed [llength [lsearch -all -regexp $lines {^row .*, missed}]]
-lappend lines "# $missed rows missed, $failed runs failed"
+# a missed row fails the record unless signoff/pending lists it
+source [file join $root signoff listed.tcl]
+set listed [listed_rows beglna]
+set missed 0
+set unlisted 0
+foreach {line row} [regexp -all -inline -line {^row ([a-z0-9_]+), missed.*$} [join $lines \n]] {
+    incr missed
+    if {$row ni $listed} { incr unlisted }
+}
+lappend lines "# $missed rows missed ($unlisted of them not listed in signoff/pending), $failed runs failed"
 spit $record "[join $lines \n]\n"
-exit [expr {$failed ? 1 : 0}]
+exit [expr {$failed || $unlisted ? 1 : 0}]

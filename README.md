@@ -120,7 +120,7 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 | model/ | the real-number SystemVerilog model, its testbenches, and params.tcl, which makes its parameters at each corner and compares it with the transistors |
 | layout/ | the Magic script of the drawn core, the kit npn cells, the EXTBlock step and the picture script |
 | tests/ | pytest tests of meas/, the model and its parameter run, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations, the locked limits, the project's parts and rows, and the pending list |
+| signoff/ | the sign-off configurations, the locked limits, the project's parts and rows, the pending list, and listed.tcl, which reads the pending list for make asdrawn, make crossings and make em-rows |
 | asdrawn/ | the split of Q2 back into its drawn instances and the run that holds the S-parameter rows to it |
 | crossings/ | the crossing corners outside the locked four and their run script |
 | doc/ | the datasheet with its plots and their generators, the design review, and one note for each design failure met |
