@@ -14,7 +14,7 @@ Vpin  feed pin  0
 * bias generator: 1:1 sg13_hv PMOS mirror on the supply, Vref reads the pin current;
 * it is wide enough to hold 300 uA within 7% down to 0.15 V across it
 * istep is a relative step of the reference at tstep, in transients only
-.subckt biasgen iref feed vss iset=300u istep=0 tstep=1
+.subckt biasgen iref feed vss iset=285u istep=0 tstep=1
 Iset  gate vss  dc {iset} pwl(0 {iset} {tstep} {iset} {tstep+100p} {iset*(1+istep)})
 XMa   gate gate feed feed sg13_hv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 XMb   nout gate feed feed sg13_hv_pmos w=400u l=1u ng=20 as=82p ad=76p ps=448.2u pd=407.6u

@@ -8,7 +8,7 @@
 * Cascode
 * ==============================================================================
 
-* common emitter, 16 emitters at 300 uA each. The kit draws each instance's
+* common emitter, 16 emitters at 360 uA each. The kit draws each instance's
 * area with a 10% sigma whatever its Nx, and Q1's junction capacitance sets
 * S11, so eight instances of two emitters average the draw down to 3.5%.
 XQ1a  c1  b1  e1  vss  npn13G2 Nx=2
@@ -102,7 +102,13 @@ XRc   hb   cref vss rppd w=1u l=10.8u
 * one emitter against sixteen in Q1. Its thermal time constant is about 10 ns
 * against 5 ns for Q1, so Ic overshoots while Qref warms. Qref runs cooler
 * than Q1 to keep that tail near 1%; at 1.25 Vce1 it reached 2% at slow_cold.
-XQref cref bref vss  vss npn13G2 Nx=1
+XQref cref bref eref vss npn13G2 Nx=1
+
+* 40 ohm of rsil under Qref's emitter lifts the mirror by exp(Iref Re/Vt),
+* 1.27 at 285 uA, so Q1 runs 20:1 while both references still set 16:2 with
+* lp high, where each carries half as much. rsil's 3100 ppm/K is close to
+* Vt's own 1/T, so the lift holds over temperature.
+XRe1  eref vss  vss  rsil w=2u l=10u
 
 * eight emitters at about 150 uA, for the reference pin's headroom
 XQh   hc   hb   hel  vss npn13G2 Nx=8

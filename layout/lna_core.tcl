@@ -33,11 +33,12 @@ set devices {
     {Rb2b   rsil         {vb2 b2b}             2      1.5    -}
     {Cb2a   cap_cmim     {vb2 gb2}             10.8   10.8   -}
     {Cb2b   cap_cmim     {vb2 gb2}             10.8   10.8   -}
-    {Qref   npn13G2      {cref bref vss}       -      -      1}
+    {Qref   npn13G2      {cref bref eref}      -      -      1}
     {Qref2  npn13G2      {cref bref2 vss}      -      -      1}
     {Rbl    rppd         {c1 vss}              0.5    142    -}
     {Rs     rppd         {vdiv vb2}            0.5    0.5    -}
     {Rc     rppd         {hb cref}             1      10.8   -}
+    {Re1    rsil         {eref vss}            2      10     -}
     {Rbref  rppd         {hel bref}            0.5    7.7    -}
     {Rbref2 rppd         {hl2 bref2}           0.5    7.7    -}
     {Rb1    rppd         {hel bias}            4      3.8    -}
@@ -479,8 +480,7 @@ set y_cref2 [expr {($y1 + $y2) / 2.0}]
 rect m1 [expr {$x2 - 0.2}] $y1 [expr {$x_ref + 0.2}] $y2
 stack $x_ref $y_cref2 1 3
 rect m3 [expr {$x_ref - 0.2}] $y_cref [expr {$x_ref + 0.2}] $y_cref2
-stack $x_center $y_q2 2 3
-rect m3 [expr {$x_center - 0.2}] $y_q1 [expr {$x_center + 0.2}] $y_q2
+stack $x_center $y_q2 2 4
 lassign [npn_strip Qref2 b] x1 y1 x2 y2
 set x_bref2 [expr {$x1 - 0.7}]
 set y_bref2 [expr {($y1 + $y2) / 2.0}]
@@ -533,10 +533,11 @@ set x_column [expr {$x_cascode_right + 1.5}]
 set feeds [list \
     [list bref  4 $y_bref  $x_ref] \
     [list cref  4 $y_cref  $x_ref] \
-    [list vss   4 $y_q1    $x_center] \
+    [list eref  4 $y_q1    $x_center] \
     [list c1    2 [expr {$y_join + 0.3}] [expr {$finger_x(Q1h,$last) - 0.5}]] \
     [list vb2   4 [lindex $rsil_top(Rb2a) 1] [lindex $rsil_top(Rb2a) 0]] \
-    [list bref2 4 $y_bref2 $x_bref2]]
+    [list bref2 4 $y_bref2 $x_bref2] \
+    [list vss   4 $y_q2    $x_center]]
 foreach feed $feeds {
     lassign $feed net level y x_from
     set x_column [expr {$x_column + 1.2}]
@@ -585,7 +586,8 @@ foreach row $devices {
             set row_top [expr {max($row_top, $y_row + $npn_bottom + $npn_top)}]
             set x [expr {$x + $npn_left + $span + $npn_left + $gap_between}]
         }
-        rppd {
+        rppd -
+        rsil {
             set count [expr {int(ceil($l / 30.0 - 1e-9))}]
             while {abs([g [expr {double($l) / $count}]] * $count - $l) > 1e-6} {incr count}
             set piece [g [expr {double($l) / $count}]]
@@ -593,7 +595,7 @@ foreach row $devices {
             set places {}
             for {set i 0} {$i < $count} {incr i} {
                 set part ${name}_$i
-                generate $part rppd [list w $w l $piece bar 0 guard 0]
+                generate $part $model [list w $w l $piece bar 0 guard 0]
                 place $part [expr {$x + $i * $pitch}] $y_row
                 lappend places [list [pin $part R1] [pin $part R2]]
                 set row_top [expr {max($row_top, [top_of $part])}]
