@@ -134,8 +134,9 @@ linearity: $(MODEL_PARAMS)
 	    fi; \
 	    echo "# exit status $$status" >> $$record; cat $$record; exit $$status
 
-# shortest benches at the crossing corners outside the locked four, kept in runs/
-crossings: deps
+# shortest benches and the model bench at the crossing corners outside the
+# locked four, on the extracted core, kept in runs/
+crossings: deps gds
 	tclsh crossings/run.tcl
 
 # field-solver runs of the S-CPW lines and coils, kept in runs/ with their

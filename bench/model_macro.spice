@@ -31,13 +31,14 @@ if ic1 < 1m
   quit 1
 end
 let stage_ic_ma = ic1*1e3
-print vdd_v
-print stage_ic_ma
+* figures go to a file of their own, apart from ngspice's messages
+print vdd_v >> model_macro_figures.txt
+print stage_ic_ma >> model_macro_figures.txt
 
 sp lin 1 30G 30G
 let freq_hz = real(frequency)
 let s21_db  = db(s_2_1)
-print freq_hz
-print s21_db
+print freq_hz >> model_macro_figures.txt
+print s21_db >> model_macro_figures.txt
 .endc
 .end

@@ -45,15 +45,16 @@ let k   = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2*mag(s_1_2*s_2_1))
 let match_in_loss_db = -10*log10(real(k - sqrt(k^2 - 1)))
 
 let freq_hz = real(frequency)
-print freq_hz
-print in_a_re
-print in_a_im
-print in_b_re
-print in_b_im
-print in_c_re
-print in_c_im
-print in_d_re
-print in_d_im
-print match_in_loss_db
+* figures go to a file of their own, apart from ngspice's messages
+print freq_hz >> model_match_in_figures.txt
+print in_a_re >> model_match_in_figures.txt
+print in_a_im >> model_match_in_figures.txt
+print in_b_re >> model_match_in_figures.txt
+print in_b_im >> model_match_in_figures.txt
+print in_c_re >> model_match_in_figures.txt
+print in_c_im >> model_match_in_figures.txt
+print in_d_re >> model_match_in_figures.txt
+print in_d_im >> model_match_in_figures.txt
+print match_in_loss_db >> model_match_in_figures.txt
 .endc
 .end

@@ -61,15 +61,16 @@ let k   = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(det)^2) / (2*mag(s_1_2*s_2_1))
 let match_out_loss_db = -10*log10(real(k - sqrt(k^2 - 1)))
 
 let freq_hz = real(frequency)
-print freq_hz
-print out_a_re
-print out_a_im
-print out_b_re
-print out_b_im
-print out_c_re
-print out_c_im
-print out_d_re
-print out_d_im
-print match_out_loss_db
+* figures go to a file of their own, apart from ngspice's messages
+print freq_hz >> model_match_out_figures.txt
+print out_a_re >> model_match_out_figures.txt
+print out_a_im >> model_match_out_figures.txt
+print out_b_re >> model_match_out_figures.txt
+print out_b_im >> model_match_out_figures.txt
+print out_c_re >> model_match_out_figures.txt
+print out_c_im >> model_match_out_figures.txt
+print out_d_re >> model_match_out_figures.txt
+print out_d_im >> model_match_out_figures.txt
+print match_out_loss_db >> model_match_out_figures.txt
 .endc
 .end

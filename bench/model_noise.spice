@@ -34,8 +34,9 @@ if ic1 < 1m
   quit 1
 end
 let stage_ic_ma = ic1*1e3
-print vdd_v
-print stage_ic_ma
+* figures go to a file of their own, apart from ngspice's messages
+print vdd_v >> model_noise_figures.txt
+print stage_ic_ma >> model_noise_figures.txt
 
 noise v(rfout) Vsrc lin 1 30G 30G
 setplot noise1
@@ -43,7 +44,7 @@ let t0      = 290
 let kb      = 1.380649e-23
 let freq_hz = real(frequency)
 let nf_db   = 10*log10(1 + inoise_spectrum^2 / (4*kb*t0*50))
-print freq_hz
-print nf_db
+print freq_hz >> model_noise_figures.txt
+print nf_db >> model_noise_figures.txt
 .endc
 .end

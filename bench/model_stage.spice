@@ -64,8 +64,9 @@ if ic0 < 1m
   echo "Error: stage collector current is only $&ic0 A"
   quit 1
 end
-print vdd_v
-print stage_ic_ma
+* figures go to a file of their own, apart from ngspice's messages
+print vdd_v >> model_stage_figures.txt
+print stage_ic_ma >> model_stage_figures.txt
 
 * ==============================================================================
 * Y at 30 GHz, port 1 at in, port 2 at out
@@ -83,17 +84,17 @@ let st_y22_re = real(y_2_2)
 let st_y22_im = imag(y_2_2)
 let stage_gm_ms    = 1e3*mag(y_2_1)
 let stage_rout_ohm = 1/real(y_2_2)
-print freq_hz
-print st_y11_re
-print st_y11_im
-print st_y12_re
-print st_y12_im
-print st_y21_re
-print st_y21_im
-print st_y22_re
-print st_y22_im
-print stage_gm_ms
-print stage_rout_ohm
+print freq_hz >> model_stage_figures.txt
+print st_y11_re >> model_stage_figures.txt
+print st_y11_im >> model_stage_figures.txt
+print st_y12_re >> model_stage_figures.txt
+print st_y12_im >> model_stage_figures.txt
+print st_y21_re >> model_stage_figures.txt
+print st_y21_im >> model_stage_figures.txt
+print st_y22_re >> model_stage_figures.txt
+print st_y22_im >> model_stage_figures.txt
+print stage_gm_ms >> model_stage_figures.txt
+print stage_rout_ohm >> model_stage_figures.txt
 
 * ==============================================================================
 * DC cubic of the output current against the input voltage
@@ -122,6 +123,6 @@ let a1 = (p1*s6 - p3*s4) / (s2*s6 - s4^2)
 let a3 = (s2*p3 - s4*p1) / (s2*s6 - s4^2)
 let st_vip3_v = sqrt(4/3*abs(a1/a3))
 
-print st_vip3_v
+print st_vip3_v >> model_stage_figures.txt
 .endc
 .end

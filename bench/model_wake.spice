@@ -69,10 +69,11 @@ meas tran stage_ic_a avg i(l.xout.xlo.xl1.l1) from=130n to=140n
 let stage_ic_ma = -1e3*stage_ic_a
 
 let vdd_v = v(xpkg.src)[0]
-print vdd_v
-print idd_off_a
-print idd_on_a
-print stage_ic_ma
+* figures go to a file of their own, apart from ngspice's messages
+print vdd_v >> model_wake_figures.txt
+print idd_off_a >> model_wake_figures.txt
+print idd_on_a >> model_wake_figures.txt
+print stage_ic_ma >> model_wake_figures.txt
 
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# run.tcl   shortest benches at the crossing corners
+# run.tcl   shortest benches and the model at the crossing corners
 # ------------------------------------------------------------------------------
 
 set config  crossings/crossings.toml
 set corners {slow_cold_high fast_hot_low passive_slow_hbt_fast passive_fast_hbt_slow}
-set benches {bias off noise sparam sparam_wide c2_port step wake terminate}
+set benches {bias off noise sparam sparam_wide c2_port step wake terminate model}
 set record  runs/crossings.txt
 
 # stretch rows of the locked limits, printed here but gating nothing
@@ -42,9 +42,10 @@ puts $out ""
 puts $out "exit status of signoff sim: $status"
 close $out
 
-# a binding row that signoff/pending lists for the macro is counted apart
+# a binding row that signoff/pending lists for the macro (beglna) or for these
+# corners alone (crossings) is counted apart
 source signoff/listed.tcl
-set listed [listed_rows beglna]
+set listed [listed_rows {beglna crossings}]
 
 set misses  0
 set printed 0

@@ -15,6 +15,8 @@ if {[info exists env(BEGLNA_MODEL_DIR)]} {
 
 set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
+source [file join $root model figures.tcl]
+
 proc fail {message} {
     puts stderr "params: $message"
     exit 1
@@ -111,10 +113,12 @@ proc assemble {name run overrides} {
     return $path
 }
 
-# Any error in the log, an analysis at another temperature, or a figure that
-# is missing, repeated or not a finite number stops the run. An lp run
-# appends lpmode = 1 after the deck's .end. ngspice still reads that line,
-# and the last .param wins over the deck's default.
+# Any error on either stream, an analysis at another temperature, or a
+# figure that is missing, repeated or not a finite number stops the run.
+# ngspice's standard error is kept apart in RUN.err, and the figures are read
+# from the deck's own file, kept as RUN.figures.txt, never from the log.
+# An lp run appends lpmode = 1 after the deck's .end. ngspice still reads
+# that line, and the last .param wins over the deck's default.
 proc simulate {name figures {redefined 0} {lp 0}} {
     set run       $name
     set overrides {}
@@ -122,24 +126,32 @@ proc simulate {name figures {redefined 0} {lp 0}} {
         set run       ${name}_lp
         set overrides {".param lpmode = 1"}
     }
-    set deck [assemble $name $run $overrides]
-    set log  [file join $::dir $run.log]
+    set deck    [assemble $name $run $overrides]
+    set log     [file join $::dir $run.log]
+    set err     [file join $::dir $run.err]
+    set written [file join $::dir ${name}_figures.txt]
+    set kept    [file join $::dir $run.figures.txt]
+    file delete $written $kept
+
     cd $::dir
-    set status [catch {exec ngspice -b $deck >& $log}]
+    set status [catch {exec ngspice -b $deck > $log 2> $err}]
     cd $::root
     if {$status} {
-        fail "ngspice failed on $run, see $log"
+        fail "ngspice failed on $run, see $log and $err"
     }
-    set text [read_file $log]
+    set output [read_file $log]
+    set errors [read_file $err]
 
     set bad {(?i)\merror\M|abort|too small|\mfail|not available|no such|unknown|cannot|can't|could not|iteration limit}
-    foreach line [split $text "\n"] {
-        if {[regexp $bad $line]} {
-            fail "$run: [string trim $line] (see $log)"
+    foreach {text path} [list $output $log $errors $err] {
+        foreach line [split $text "\n"] {
+            if {[regexp $bad $line]} {
+                fail "$run: [string trim $line] (see $path)"
+            }
         }
     }
 
-    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
+    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $output]
     if {$temps eq ""} {
         fail "$run ran no analysis, see $log"
     }
@@ -153,23 +165,22 @@ proc simulate {name figures {redefined 0} {lp 0}} {
     # that beglna.spice includes, so the warning proves that the extracted
     # core was simulated
     if {$redefined} {
-        set count [regexp -all -line {^Warning: redefinition of \.subckt lna_core, ignored} $text]
+        set count [regexp -all -line {^Warning: redefinition of \.subckt lna_core, ignored} "$output\n$errors"]
         if {$count != 1} {
             fail "$run: lna_core from beglna.spice was not ignored, so the netlist's core may not be the one simulated"
         }
     }
 
     set values [dict create]
-    foreach figure $figures {
-        set found [regexp -all -inline -line "^$figure = (\\S+)\\s*$" $text]
-        if {[llength $found] != 2} {
-            fail "$run printed $figure [expr {[llength $found] / 2}] times, see $log"
+    if {[llength $figures] > 0} {
+        if {[file exists $written]} {
+            file rename $written $kept
         }
-        set value [lindex $found 1]
-        if {![regexp $::number $value]} {
-            fail "$run printed $figure = $value, see $log"
+        if {[catch {read_figures $run $kept $figures} values]} {
+            fail $values
         }
-        dict set values $figure $value
+    } elseif {[file exists $written]} {
+        fail "$run prints no figures but wrote $written"
     }
     if {[dict exists $values freq_hz] && ![same [dict get $values freq_hz] 30e9]} {
         fail "$run ran at [dict get $values freq_hz] Hz, not 30 GHz"
@@ -195,10 +206,12 @@ set stage_figures [list vdd_v stage_ic_ma freq_hz {*}$stage_y stage_gm_ms stage_
 # Waveform measurements
 # ==============================================================================
 
-# figures of a meas script, each printed once as a number
-proc measure {script figures args} {
-    if {[catch {exec python3 -m $script {*}$args 2>@1} output]} {
-        fail "$script: $output"
+# figures of a meas script, each printed once as a number on standard output;
+# its standard error goes to RUN.err
+proc measure {run script figures args} {
+    set err [file join $::dir $run.err]
+    if {[catch {exec python3 -m $script {*}$args 2> $err} output]} {
+        fail "$script: $output (see $err)"
     }
     set values [dict create]
     foreach figure $figures {
@@ -218,7 +231,8 @@ proc wake_run {lp} {
     set waveform [file join $::dir model_wake.txt]
     file delete $waveform
     set values [simulate model_wake {vdd_v idd_off_a idd_on_a stage_ic_ma} 0 $lp]
-    set timing [measure meas.wake {wake_ns off_ns} $waveform --current i(l.xout.xlo.xl1.l1) \
+    set run [expr {$lp ? "meas_wake_lp" : "meas_wake"}]
+    set timing [measure $run meas.wake {wake_ns off_ns} $waveform --current i(l.xout.xlo.xl1.l1) \
                     --enable v(en) --vdd $::corner(vdd) --off]
     if {$lp} {
         file rename -force $waveform [file join $::dir model_wake_lp.txt]
@@ -230,7 +244,7 @@ proc switch_run {} {
     set waveform [file join $::dir lp_switch.txt]
     file delete $waveform
     simulate lp_switch {} 1
-    return [measure meas.switch {rise_ns fall_ns switch_ns level_ratio} $waveform \
+    return [measure meas_switch meas.switch {rise_ns fall_ns switch_ns level_ratio} $waveform \
                 --current i(l.xdut.xout.xlo.xl1.l1) --control v(lp) --vdd $::corner(vdd)]
 }
 

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import cmath
+import json
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -25,16 +27,23 @@ def control(bench):
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def figure_file(tmp_path, bench):
+    return tmp_path / (Path(bench).stem + "_figures.txt")
+
+
 def simulate(tmp_path, bench, circuit):
-    """A known circuit under the bench's own .control section."""
+    """A known circuit under the bench's own .control section, figures from its own file."""
     deck = tmp_path / "deck.sp"
     deck.write_text(f"known circuit\n{circuit}\n{control(bench)}\n.end\n")
     env = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+    text = figure_file(tmp_path, bench).read_text()
+    found = re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)
+    assert len(found) == len(text.splitlines()), text
+    assert len({name for name, value in found}) == len(found), text
+    return {name: float(value) for name, value in found}
 
 
 def complex_figure(figures, name):
@@ -140,7 +149,8 @@ def test_stage_refuses_collapsed_bias(tmp_path):
     deck.write_text(f"known circuit\n{circuit}\n{control('model_stage.spice')}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "st_vip3_v" not in result.stdout
+    path = figure_file(tmp_path, "model_stage.spice")
+    assert not path.exists() or "st_vip3_v" not in path.read_text()
 
 
 # ==============================================================================
@@ -247,3 +257,105 @@ def test_script_netlist_without_core(tmp_path):
 def test_script_without_kit(tmp_path):
     """The kit's names in the header lead nowhere, so the first deck fails."""
     refused(corner(tmp_path))
+
+
+# ==============================================================================
+# Figures read from each deck's own file
+# ==============================================================================
+
+MATCH_IN = ["freq_hz"] + [f"in_{name}_{part}" for name in "abcd" for part in ("re", "im")] \
+    + ["match_in_loss_db"]
+MATCH_OUT = ["freq_hz"] + [f"out_{name}_{part}" for name in "abcd" for part in ("re", "im")] \
+    + ["match_out_loss_db"]
+
+# stands in for ngspice: a run's standard output, standard error and figure
+# file come from fake.json in the run folder, keyed by the bench's name
+FAKE_NGSPICE = """\
+import json, sys
+from pathlib import Path
+run = Path(sys.argv[-1]).stem
+bench = run[:-3] if run.endswith("_lp") else run
+runs = json.loads(Path("fake.json").read_text())
+if bench not in runs:
+    sys.exit(f"fake ngspice has no run for {bench}")
+case = runs[bench]
+sys.stdout.write(case["stdout"])
+sys.stderr.write(case["stderr"])
+if case["figures"] is not None:
+    Path(bench + "_figures.txt").write_text(case["figures"])
+"""
+
+
+def fake_runs(tmp_path, runs):
+    """PATH and run folder for the script, with ngspice replaced by FAKE_NGSPICE."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(f"#!{sys.executable}\n{FAKE_NGSPICE}")
+    fake.chmod(0o755)
+    (tmp_path / "fake.json").write_text(json.dumps(runs))
+    settings = corner(tmp_path)
+    settings["PATH"] = f"{bin_dir}{os.pathsep}{os.environ['PATH']}"
+    return settings
+
+
+def match_run(names, cut=None, drop=None, twice=None, garble=None):
+    """A match deck's run: every figure in its file, and a log in which ngspice's
+    standard error was written into the middle of the figure named by cut."""
+    lines = [f"{name} = {30e9 if name == 'freq_hz' else 0.5 + index:.10e}"
+             for index, name in enumerate(names)]
+    log = "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", *lines, ""])
+    warning = "Warning: singular matrix:  check node xamp.xcore.vb2\n"
+    if cut is not None:
+        line = lines[names.index(cut)]
+        log = log.replace(line, line[:3] + warning + line[3:])
+    figures = [line for line in lines if line.split()[0] != drop]
+    if twice is not None:
+        figures.append(lines[names.index(twice)])
+    if garble is not None:
+        figures = [line + " sta" if line.split()[0] == garble else line for line in figures]
+    return {"stdout": log, "stderr": warning, "figures": "\n".join(figures) + "\n"}
+
+
+def test_script_reads_figures_past_a_cut_log(tmp_path):
+    """Both match runs pass with a warning inside a figure line of their logs; the
+    script then stops at the stage deck, whose run has no fake."""
+    settings = fake_runs(tmp_path, {
+        "model_match_in": match_run(MATCH_IN, cut="in_b_im"),
+        "model_match_out": match_run(MATCH_OUT, cut="match_out_loss_db"),
+    })
+    message = refused(settings)
+    assert "ngspice failed on model_stage" in message
+    assert "model_match" not in message
+    assert (tmp_path / "model_match_out.figures.txt").exists()
+    assert not (tmp_path / "model_match_out_figures.txt").exists()
+    assert (tmp_path / "model_match_out.err").read_text().startswith("Warning: singular matrix")
+
+
+@pytest.mark.parametrize("fault, expected", [
+    ({"drop": "in_c_re"}, "model_match_in printed in_c_re 0 times"),
+    ({"twice": "in_a_im"}, "model_match_in printed in_a_im more than once"),
+    ({"garble": "in_d_re"}, "unparsed line"),
+])
+def test_script_refuses_a_bad_figure_file(tmp_path, fault, expected):
+    settings = fake_runs(tmp_path, {"model_match_in": match_run(MATCH_IN, cut="in_b_im", **fault)})
+    assert expected in refused(settings)
+
+
+def test_script_refuses_a_missing_figure_file(tmp_path):
+    run = match_run(MATCH_IN)
+    run["figures"] = None
+    settings = fake_runs(tmp_path, {"model_match_in": run})
+    assert "model_match_in wrote no figure file" in refused(settings)
+
+
+@pytest.mark.parametrize("bench", ["model_stage.spice", "model_noise.spice", "model_macro.spice",
+                                   "model_wake.spice", "model_match_in.spice",
+                                   "model_match_out.spice"])
+def test_decks_print_figures_to_their_own_file(bench):
+    """Every print of a block deck goes to its own figure file, none to the log."""
+    prints = [line for line in control(bench).splitlines() if line.split()[:1] == ["print"]]
+    assert prints
+    target = f">> {Path(bench).stem}_figures.txt"
+    assert [line for line in prints if not line.endswith(target)] == []
+    assert not re.search(r'^\s*echo\s+"?\w+ = ', control(bench), re.MULTILINE)
