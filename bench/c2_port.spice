@@ -11,14 +11,17 @@ beglna c2_port: resistance into c2 with the output match replaced by a port
 * ==============================================================================
 
 * Port 2 sits outside c2's access, where the output line starts. The supply
-* network is beglna's.
-.subckt core_port rfin tc2 vdd vss iref en lp
+* network is beglna's. Rser and c2's access are match_out's, and the output
+* leaf's Ro and Cout are shorted on the supply node, out of the path.
+.subckt core_port rfin out vdd vss iref en lp
 Xin    rfin  ti2   nb    vss  match_in
 Xamp   ti2   tc2   nb    nvdd vss  iref en lp stage
 Xsup   vdd   nvdd  vss  supply
+Xnet   tc2   c2r   nvdd  nvdd  nvdd  vss   output_network
+Xac2   c2r   out   access
 
 * ideal feed and block of the port
-Lfeed  tc2   nvdd  1u
+Lfeed  out   nvdd  1u
 .ends core_port
 
 * ==============================================================================

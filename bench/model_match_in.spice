@@ -6,6 +6,7 @@ beglna model_match_in: ABCD of the input match at 30 GHz
 .include ../ip/swcpw.spice
 .include ../ip/coil.spice
 .include ../ip/pad.spice
+.include ../ip/lna_input.spice
 .include ../ip/match_in.spice
 
 * nb keeps Cb1 and its damper, its own RF short, and nothing else

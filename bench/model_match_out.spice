@@ -6,6 +6,8 @@ beglna model_match_out: ABCD of the output match at 30 GHz
 .include ../ip/swcpw.spice
 .include ../ip/coil.spice
 .include ../ip/pad.spice
+.include ../ip/lna_output.spice
+.include ../ip/lna_decap.spice
 .include ../ip/match_out.spice
 .include ../ip/supply.spice
 .include fixture.spice

@@ -6,6 +6,7 @@ beglna model_stage: Y of the biased stage at 30 GHz and its DC cubic
 .include ../ip/swcpw.spice
 .include ../ip/coil.spice
 .include ../ip/pad.spice
+.include ../ip/lna_decap.spice
 .include ../ip/stage.spice
 .include ../ip/supply.spice
 .include fixture.spice

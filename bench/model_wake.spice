@@ -6,6 +6,9 @@ beglna model_wake: enable and disable timing and supply current of the stage
 .include ../ip/swcpw.spice
 .include ../ip/coil.spice
 .include ../ip/pad.spice
+.include ../ip/lna_input.spice
+.include ../ip/lna_output.spice
+.include ../ip/lna_decap.spice
 .include ../ip/match_in.spice
 .include ../ip/stage.spice
 .include ../ip/match_out.spice

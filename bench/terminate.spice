@@ -74,10 +74,10 @@ Xdut4  rfin4 0      vdd4 0 iref4 en4 lp4 beglna
 .control
 
 * supply pin, Q1 emitter return and Q2 collector access of each copy
-save i(v.xpkg1.vpin) i(l.xdut1.xamp.xae1.l1) i(l.xdut1.xamp.xac2.l1)
-save i(v.xpkg2.vpin) i(l.xdut2.xamp.xae1.l1) i(l.xdut2.xamp.xac2.l1)
-save i(v.xpkg3.vpin) i(l.xdut3.xamp.xae1.l1) i(l.xdut3.xamp.xac2.l1)
-save i(v.xpkg4.vpin) i(l.xdut4.xamp.xae1.l1) i(l.xdut4.xamp.xac2.l1)
+save i(v.xpkg1.vpin) i(l.xdut1.xamp.xae1.l1) i(l.xdut1.xout.xac2.l1)
+save i(v.xpkg2.vpin) i(l.xdut2.xamp.xae1.l1) i(l.xdut2.xout.xac2.l1)
+save i(v.xpkg3.vpin) i(l.xdut3.xamp.xae1.l1) i(l.xdut3.xout.xac2.l1)
+save i(v.xpkg4.vpin) i(l.xdut4.xamp.xae1.l1) i(l.xdut4.xout.xac2.l1)
 
 set nostepsizelimit
 stop when time > 199n
@@ -89,9 +89,9 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata terminate.txt
-+ i(v.xpkg1.vpin) i(l.xdut1.xamp.xae1.l1) i(l.xdut1.xamp.xac2.l1)
-+ i(v.xpkg2.vpin) i(l.xdut2.xamp.xae1.l1) i(l.xdut2.xamp.xac2.l1)
-+ i(v.xpkg3.vpin) i(l.xdut3.xamp.xae1.l1) i(l.xdut3.xamp.xac2.l1)
-+ i(v.xpkg4.vpin) i(l.xdut4.xamp.xae1.l1) i(l.xdut4.xamp.xac2.l1)
++ i(v.xpkg1.vpin) i(l.xdut1.xamp.xae1.l1) i(l.xdut1.xout.xac2.l1)
++ i(v.xpkg2.vpin) i(l.xdut2.xamp.xae1.l1) i(l.xdut2.xout.xac2.l1)
++ i(v.xpkg3.vpin) i(l.xdut3.xamp.xae1.l1) i(l.xdut3.xout.xac2.l1)
++ i(v.xpkg4.vpin) i(l.xdut4.xamp.xae1.l1) i(l.xdut4.xout.xac2.l1)
 .endc
 .end

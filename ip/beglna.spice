@@ -5,6 +5,9 @@
 .include swcpw.spice
 .include coil.spice
 .include pad.spice
+.include lna_input.spice
+.include lna_output.spice
+.include lna_decap.spice
 .include match_in.spice
 .include stage.spice
 .include match_out.spice

@@ -34,15 +34,7 @@ Xagb2t ngb2  vss   strap len=11.8u  wid=1.72u rsh=0.018 paths=2
 * Qref to the top edge
 Xsc2s  c2    nc2p  strap len=3.22u  wid=3.7u paths=8
 Xsc2p  nc2p  nc2x  strap len=17.05u wid=2.2u paths=2
-Xsc2x  nc2x  c2a   strap len=15.2u  wid=2.8u
+Xsc2x  nc2x  out   strap len=15.2u  wid=2.8u
 
 Xcore  b1    e1    c2   gb2  nb  vdd  vss iref en lp lna_core
-
-* about 3.3 ohm in series with Q2's collector, outside the drawn core. It adds
-* its resistance to the real part seen back into c2, which the extracted
-* capacitance on c1 and c2 had taken to 1.2 ohm at 200 GHz. l = 0.5 um is the
-* kit's shortest rppd; 5 mA in 60 um is well inside its current rating.
-XRser  c2a   c2r   vss rppd w=60u l=0.5u
-
-Xac2   c2r   out   access
 .ends stage

@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* lna_output.spice   collector resistor, output damper and DC block
+* ------------------------------------------------------------------------------
+
+.subckt lna_output c2 c2r no vdd to vss
+
+* about 3.3 ohm in series with Q2's collector. It adds its resistance to the
+* real part seen back into c2, which the extracted capacitance on c1 and c2
+* had taken to 1.2 ohm at 200 GHz. l = 0.5 um is the kit's shortest rppd;
+* 5 mA in 60 um is well inside its current rating.
+XRser  c2    c2r   vss rppd w=60u l=0.5u
+
+* about 370 ohm across Lo lowers the node's Q so S22 holds from 28 to 32 GHz
+* at every corner and over the mismatch seeds. Rser carries part of the
+* damping.
+XRo    no    vdd   vss rppd w=2u l=2.6u
+
+* 160 fF series arm of the shunt-L match to 50 ohm
+XCout  no    to    cap_cmim w=10.4u l=10.4u
+.ends lna_output
