@@ -11,6 +11,8 @@ KPYTHON ?= $(PYTHON_EXE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_core.gds
+LEAVES  := lna_input lna_output lna_decap
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 
 # every configuration in signoff/, the included parts and locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -34,10 +36,10 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==============================================================================
-# Drawn core
+# Drawn core and leaves
 # ==============================================================================
 
-gds: $(GDS)
+gds: $(GDS) $(LEAF_GDS)
 
 # npn13G2 with 2 to 10 emitters from the kit's PCell; Nx = 1 is read from
 # sg13g2_pr.gds itself
@@ -53,6 +55,21 @@ $(GDS): layout/lna_core.tcl layout/extblock.py build/gds/npn13G2_kit.gds
 	@grep "lna_core.tcl:" build/gds/lna_core_magic.log
 	@test -s build/gds/lna_core_magic.gds || { cat build/gds/lna_core_magic.log; exit 1; }
 	$(KPYTHON) layout/extblock.py build/gds/lna_core_magic.gds $@
+
+# the three leaves in one run; their line spacings come from the ladders of ip/
+build/gds/leaves.stamp: layout/leaves.tcl layout/paint.tcl layout/extblock.py $(wildcard ip/*.spice)
+	@mkdir -p build/gds
+	@rm -f $(LEAVES:%=build/gds/%_magic.gds) $@
+	LEAVES_GDS=build/gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/leaves.tcl > build/gds/leaves_magic.log 2>&1 \
+	    || { cat build/gds/leaves_magic.log; exit 1; }
+	@grep "leaves.tcl:" build/gds/leaves_magic.log
+	@for cell in $(LEAVES); do \
+	    test -s build/gds/$${cell}_magic.gds || { cat build/gds/leaves_magic.log; exit 1; }; \
+	    $(KPYTHON) layout/extblock.py build/gds/$${cell}_magic.gds build/gds/$$cell.gds || exit 1; \
+	done
+	@touch $@
+
+$(LEAF_GDS): build/gds/leaves.stamp
 
 png: doc/lna_core_layout.png
 
