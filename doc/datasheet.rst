@@ -54,15 +54,36 @@ The core, lna_core, holds the cascode, the mirror with the low-power
 mode's second reference, the Vb2 divider and the enable switches. It is drawn in Magic from the kit's device generators, and
 the testbenches simulate its extracted netlist (capacitance only). Magic extracts
 no inductance, so the straps inside the core are modelled outside it in
-ip/stage.spice, sized from the drawn lengths at 0.47 pH/um. The coils, the
-lines, Ro, Rser and the remaining cap_cmim shorts stay outside the core as
-lumped models.
+ip/stage.spice, sized from the drawn lengths at 0.47 pH/um.
+
+Every other kit device sits in one of three drawn leaf blocks, listed below.
+The testbenches simulate their extracted netlists, and each leaf's straps
+and cap_cmim plates stand outside it as R and L in the level above, sized
+from the drawn lengths in the same way. The coils and lines stay lumped
+models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Leaf
+     - Ports
+     - Devices
+   * - lna_input
+     - ti, na, nb, vss
+     - Cin; Cb1 and Cdb, each two 25.8 um cap_cmim plates; Rdb
+   * - lna_output
+     - c2, c2r, no, vdd, to, vss
+     - Rser, Ro, Cout
+   * - lna_decap
+     - vdd, vss
+     - Cdd, two 25.8 um plates; Rdd; Cddp, six 29.77 um plates
 
 The netlist is split into four blocks, each its own subcircuit: match_in
-(pad to the line before b1's access), stage (the terminal access, the
-straps, lna_core and Rser), match_out (line, Lo, Ro, Cout, line and pad)
-and supply (the supply line and its decoupling). ip/beglna.spice connects
-them.
+(pad to the line before b1's access, with lna_input), stage (the terminal
+access, the straps and lna_core, up to the strapped c2), match_out
+(lna_output, c2's access, line, Lo, line and pad) and supply (the supply
+line and lna_decap). ip/beglna.spice connects them.
 
 2 Ports
 =======

@@ -7,21 +7,27 @@
 * ==============================================================================
 
 * Magic extracts no inductance, so each strap and cap_cmim plate of the leaf
-* stands here at the leaf's pin that carries its current. The damper's plates
-* sit behind Rdb and carry none. The sizes are estimates of short, wide
-* TopMetal1 feeds and Metal5 exits until the drawn leaf's strap table exists;
-* each plate counts as a strap as long and as wide as its side.
+* stands here at the pin that carries its current, sized from the strap table
+* that layout/leaves.tcl prints (make gds, layout as merged at d239aae). A
+* plate counts its whole side at 0.47 pH/um, which reads 12.1 pH for a 25.8 um
+* plate against 9.6 pH from the plate term of the kit's cap_rfcmim model.
+* rsh is TopMetal2 11, TopMetal1 18 and Metal5 88 mohm/sq.
+*
+* The damper's straps (Rdb_nb, its heads, Rdb_ndb, Cdb_ndb and Cdb_vss) join
+* two devices inside the leaf, where no pin reaches them, and are left out.
+* They add about 35 pH to the damper's arm, j2 ohm beside its 10 ohm near
+* 9 GHz, where it works.
 .subckt input_network ti na nb vss
 
-* Cin, line end to the top plate, the plate, bottom plate to the coils
-Xsti   ti    tip   strap len=6u    wid=16u   rsh=0.018
-Xpcin  tip   til   strap len=29u   wid=29u   rsh=0.018
-Xsna   nal   na    strap len=6u    wid=16u
+* Cin: line end across the TopMetal2 top plate, bottom plate on Metal5 to na
+Xsti   ti    til   strap len=29u   wid=29u   rsh=0.011
+Xsna   nal   na    strap len=10u   wid=16u   rsh=0.088
 
-* Cb1, Lp's cold end to both plates, the plates, bottom plates to the ground
-Xsnb   nb    nbp   strap len=8u    wid=16u   rsh=0.018 paths=2
-Xpcb1  nbp   nbl   strap len=25.8u wid=25.8u rsh=0.018 paths=2
-Xsvss  vssl  vss   strap len=5u    wid=25.8u paths=2
+* Cb1: Lp's end across both top plates (53 um, two plates in parallel), and
+* the TopMetal1 collar from the bottom plates to the ground ring, counted as
+* one path
+Xsnb   nb    nbl   strap len=25.8u wid=26.5u rsh=0.011 paths=2
+Xsvss  vssl  vss   strap len=3.95u wid=157.6u rsh=0.018
 
 Xleaf  til   nal   nbl   vssl  lna_input
 .ends input_network

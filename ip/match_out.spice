@@ -7,22 +7,29 @@
 * ==============================================================================
 
 * Magic extracts no inductance, so each strap and cap_cmim plate of the leaf
-* stands here at the leaf's pin that carries its current. The sizes are
-* estimates of short, wide feeds until the drawn leaf's strap table exists;
-* a plate counts as a strap as long and as wide as its side.
+* stands here at the pin that carries its current, sized from the strap table
+* that layout/leaves.tcl prints (make gds, layout as merged at d239aae). rsh
+* is TopMetal2 11, Metal5 and Metal2 88 mohm/sq, and 44 mohm/sq for Rser's
+* heads, whose Metal3 and Metal4 plates run in parallel. Each head takes its
+* current from the resistor along its whole 60 um, so each half of it counts
+* as a third of its 30 um, as a bus with many equal taps does. Ro's 1.2 um
+* feed at no is in series with 370 ohm alone and is left out.
 .subckt output_network c2 c2r no vdd to vss
 
-* Rser, from the core's c2 exit and on to c2's access
-Xsc2   c2    c2l   strap len=5u    wid=16u
-Xsc2r  c2rl  c2r   strap len=5u    wid=16u
+* Rser: the core's c2 exit along the lower head; the upper head, then the
+* TopMetal2 feed to c2r
+Xsc2   c2    c2l   strap len=10u   wid=6.99u rsh=0.044 paths=2
+Xsc2r  c2rl  c2rh  strap len=10u   wid=5.7u  rsh=0.044 paths=2
+Xsc2a  c2rh  c2r   strap len=15.85u wid=16u  rsh=0.011
 
-* Cout and Ro from no, the plate, Cout's bottom plate to the pad line
-Xsno   no    nop   strap len=6u    wid=10u   rsh=0.018
-Xpcout nop   nol   strap len=10.4u wid=10.4u rsh=0.018
-Xsto   tol   to    strap len=6u    wid=10u
+* Cout: TopMetal2 from the junction to the plate, the 10.4 um plate, which
+* the table does not print, and the bottom plate on Metal5 to the pad line
+Xsno   no    nop   strap len=10u   wid=16u   rsh=0.011
+Xpcout nop   nol   strap len=10.4u wid=10.4u rsh=0.011
+Xsto   tol   to    strap len=8.2u  wid=11.6u rsh=0.088
 
-* Ro to the supply node
-Xsvdd  vddl  vdd   strap len=5u    wid=2u    rsh=0.110
+* Ro's feed to the supply
+Xsvdd  vddl  vdd   strap len=1.2u  wid=2u    rsh=0.088
 
 Xleaf  c2l   c2rl  nol   vddl  tol   vss   lna_output
 .ends output_network
@@ -35,6 +42,9 @@ Xleaf  c2l   c2rl  nol   vddl  tol   vss   lna_output
 
 * Rser from c2 to c2r, Ro from no to the supply, Cout from no to to1
 Xnet   c2    c2r   no    vdd   to1   vss   output_network
+
+* the 15 pH access that the output match was sized with, kept beside the
+* drawn feed to c2r
 Xac2   c2r   tc2   access
 
 Xtlo1  tc2   no    vss swcpw len=30u

@@ -7,16 +7,22 @@
 * ==============================================================================
 
 * Magic extracts no inductance, so each strap and cap_cmim plate of the leaf
-* stands here at the leaf's pin that carries its current. The damper's plates
-* sit behind Rdd and carry none. The sizes are estimates of short, wide
-* TopMetal1 feeds and Metal5 exits until the drawn leaf's strap table exists;
-* each plate counts as a strap as long and as wide as its side.
+* stands here at the pin that carries its current, sized from the strap table
+* that layout/leaves.tcl prints (make gds, layout as merged at d239aae). A
+* plate counts its whole side at 0.47 pH/um, which reads 12.1 pH for a 25.8 um
+* plate against 9.6 pH from the plate term of the kit's cap_rfcmim model.
+* rsh is TopMetal2 11 and TopMetal1 18 mohm/sq.
+*
+* The damper's straps (Rdd_vdd, its heads, Rdd_nddp, Cddp_nddp and Cddp_vss)
+* join two devices inside the leaf, where no pin reaches them, and are left
+* out. At 30 GHz the damper's arm is 14 ohm, well above Cdd's.
 .subckt decoupling vdd vss
 
-* Cdd, supply node to both plates, the plates, bottom plates to the ground
-Xsvdd  vdd   vddp  strap len=8u    wid=16u   rsh=0.018 paths=2
-Xpcdd  vddp  vddl  strap len=25.8u wid=25.8u rsh=0.018 paths=2
-Xsvss  vssl  vss   strap len=5u    wid=25.8u paths=2
+* Cdd: the supply node across both top plates (53 um, two plates in
+* parallel), and the TopMetal1 collar from the bottom plates to the ground
+* ring, counted as one path
+Xsvdd  vdd   vddl  strap len=25.8u wid=26.5u rsh=0.011 paths=2
+Xsvss  vssl  vss   strap len=3.95u wid=157.6u rsh=0.018
 
 Xleaf  vddl  vssl  lna_decap
 .ends decoupling

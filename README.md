@@ -113,7 +113,7 @@ The project needs these tools, which this machine kind carries: ngspice 45 with 
 
 | Path | Contents |
 |------|----------|
-| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core, Rser), match_out, supply, lna_core (cascode, mirror, switches), swcpw (line ladder), coil (shorted stub), pad |
+| ip/ | the circuit: beglna (top level), match_in, stage (straps, lna_core), match_out, supply, lna_core (cascode, mirror, switches), the leaves lna_input (Cin, Cb1 and its damper), lna_output (Rser, Ro, Cout) and lna_decap (Cdd and its damper), swcpw (line ladder), coil (shorted stub), pad |
 | bench/ | ngspice testbenches, one a file, the block decks of the model's parameter run, and the supply and bias fixture |
 | meas/ | S-parameter, K, wake-up, mode switch, ringing, tone and IP3 measurements on scikit-rf and NumPy, and the line and coil extraction from the field solver's S-parameters |
 | em/ | the S-CPW test structures, their Palace models, the field-solver runs, the kit's DRC of the structures, and the run of the rows at the solver's Q |
