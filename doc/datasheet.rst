@@ -521,10 +521,11 @@ exercises enable and disable and the supply at 2.0 and 2.4 V, toggles lp
 while enabled and while disabled, checks the gain of each mode, the
 wake-up, turn-off and switching times and the disabled current against the
 parameter file it is given, and fails on any unknown or NaN output. A planted fault, Lo's
-length mistyped (272 um for 372 um), moves the output match's block
-parameters, and the model's gain falls to 9.46 dB at slow_hot, under the
-model_s21 row (the sign-off's fault run, which applies the patch to a
-copy).
+length mistyped (472 um for 372 um), moves the output match's block
+parameters under the model_s21 row. With the drawn leaves, before the
+output match is centred again, it takes the model's gain at slow_hot from
+10.36 to 8.96 dB (``signoff sim signoff/beglna.toml model --corner
+slow_hot`` with and without the patch, extracted core and leaves).
 
 11 Layout
 =========

@@ -15,8 +15,8 @@
 *
 * The damper's straps (Rdb_nb, its heads, Rdb_ndb, Cdb_ndb and Cdb_vss) join
 * two devices inside the leaf, where no pin reaches them, and are left out.
-* They add about 35 pH to the damper's arm, j2 ohm beside its 10 ohm near
-* 9 GHz, where it works.
+* Their printed lengths sum to 45 pH in the damper's arm, j2.5 ohm beside
+* its 10 ohm near 9 GHz, where it works.
 .subckt input_network ti na nb vss
 
 * Cin: line end across the TopMetal2 top plate, bottom plate on Metal5 to na

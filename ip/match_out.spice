@@ -53,8 +53,10 @@ Xtlo1  tc2   no    vss swcpw len=30u
 * substrate capacitance of Q2, the extracted wiring on c2 and the 10 fF of
 * Rser. A stub has about 1.4 times the susceptance slope of a lumped coil of
 * the same reactance, so the output band is narrower than with a coil, and
-* 372 um centres it between fast_cold and slow_cold over the mismatch seeds,
-* with Q2 as extracted and as drawn.
+* 372 um centred it between fast_cold and slow_cold over the mismatch seeds,
+* with Q2 as extracted and as drawn, before the leaves were drawn. The
+* extracted lna_output adds about 40 fF at c2 and c2r, which this length
+* does not yet take up.
 XLo    no    vdd   vss coil len=372u
 
 * The pad line is kept short (35 um), because a longer one narrows the band

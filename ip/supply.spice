@@ -15,7 +15,8 @@
 *
 * The damper's straps (Rdd_vdd, its heads, Rdd_nddp, Cddp_nddp and Cddp_vss)
 * join two devices inside the leaf, where no pin reaches them, and are left
-* out. At 30 GHz the damper's arm is 14 ohm, well above Cdd's.
+* out. Their printed lengths sum to 61 pH, under 1 ohm beside the damper's
+* 14 ohm at the package resonance near 2 GHz.
 .subckt decoupling vdd vss
 
 * Cdd: the supply node across both top plates (53 um, two plates in

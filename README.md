@@ -74,7 +74,7 @@ The low-power mode's rows are the project's own, run with lp high at every corne
 
 The mode's two misses follow from one trade. At half current the stage's gain at slow_hot is a tenth of a decibel short of 8 dB, while the two single-emitter references spread the mode's current by about 8% (1 sigma), so the worst of the seeds passes 7 mW. Three attempts at each are recorded in doc/notes/lp-power-gain.rst, and both rows stay in signoff/pending.
 
-The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.289 V (slow_hot) on its extracted netlist. Four planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, Lo's length mistyped (272 um for 372 um) pulls the model's gain under 11 dB through the output match's block parameters, Qref2's clamp driven from the wrong polarity takes the low-power mode's power to about 12 mW, and a Via1 left out of Qref's collector fails LVS.
+The drawn core alone is signed off by `signoff run signoff/lna_core.toml`, which reads SIGNOFF PASS: zero DRC errors, an LVS match, and Vce of Q1 and Q2 at 2.4 V of at most 1.289 V (slow_hot) on its extracted netlist. Four planted faults are caught: a mistyped Vb2 divider resistor fails the vce row, Lo's length mistyped (472 um for 372 um) pulls the model's gain under 11 dB through the output match's block parameters, Qref2's clamp driven from the wrong polarity takes the low-power mode's power to about 12 mW, and a Via1 left out of Qref's collector fails LVS.
 
 The extraction merges Q2's eight drawn instances into two devices (a tool row), so `make asdrawn`, which runs in `make test`, holds the S-parameter rows, the low-power mode's among them, to a copy of the extracted netlist with Q2 split back as drawn. On this version it reads S22 over the seeds of -8.01 dB at slow_cold and S11 over the seeds of -10.05 dB at slow_hot. It also reads S21 over the seeds of 10.87 dB at slow_hot (sample 15), under the specification's 11 dB, which the lock holds at every corner since 2026-12-23; the extraction's merged Q2 reads 11.10 dB there and passes the sign-off. The version before the low-power mode read 10.86 dB in the same check. That miss and the mode's S21 as drawn (7.83 dB) are printed by `make asdrawn` as listed misses and stand in signoff/pending. Winning gain margin over the seeds at slow_hot is the next design step.
 
