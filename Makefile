@@ -13,6 +13,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_core.gds
 LEAVES  := lna_input lna_output lna_decap
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+MACRO   := build/gds/beglna_macro.gds
+LEF     := build/beglna.lef
 
 # every configuration in signoff/, the included parts and locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,16 +32,16 @@ MODEL_PARAMS ?= $(MODEL_TT)
 
 .PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
 
-all: deps typical
+all: deps typical png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==============================================================================
-# Drawn core and leaves
+# Drawn core, leaves and macro
 # ==============================================================================
 
-gds: $(GDS) $(LEAF_GDS)
+gds: $(GDS) $(LEAF_GDS) $(MACRO) build/gds/beglna.gds $(LEF)
 
 # npn13G2 with 2 to 10 emitters from the kit's PCell; Nx = 1 is read from
 # sg13g2_pr.gds itself
@@ -71,10 +73,32 @@ build/gds/leaves.stamp: layout/leaves.tcl layout/paint.tcl layout/extblock.py $(
 
 $(LEAF_GDS): build/gds/leaves.stamp
 
-png: doc/lna_core_layout.png
+# the macro: pin positions read from the drawn cells, Magic's assembly, and
+# the ground's slits, which Magic has no layer for
+build/gds/pins.tcl: $(GDS) $(LEAF_GDS) layout/pins.py
+	$(KPYTHON) layout/pins.py $@ $(GDS) $(LEAF_GDS) lna_core:gb2
+
+$(MACRO): build/gds/pins.tcl layout/beglna.tcl layout/paint.tcl layout/slits.py em/structures.py $(wildcard ip/*.spice)
+	@rm -f build/gds/beglna_macro_magic.gds $@ $(LEF)
+	BEGLNA_BUILD=build/gds BEGLNA_LEF=$(LEF) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/beglna.tcl \
+	    > build/gds/beglna_magic.log 2>&1 || { cat build/gds/beglna_magic.log; exit 1; }
+	@grep "beglna.tcl:" build/gds/beglna_magic.log
+	@test -s build/gds/beglna_macro_magic.gds -a -s $(LEF) || { cat build/gds/beglna_magic.log; exit 1; }
+	$(KPYTHON) layout/slits.py build/gds/beglna_macro_magic.gds build/gds/beglna_slits.txt $@
+
+$(LEF): $(MACRO)
+	@test -s $@
+
+build/gds/beglna.gds: $(MACRO)
+	cp $< $@
+
+png: doc/lna_core_layout.png doc/beglna_layout.png
 
 doc/lna_core_layout.png: $(GDS) layout/png.py
 	$(KPYTHON) layout/png.py $(GDS) $@ 1600
+
+doc/beglna_layout.png: build/gds/beglna.gds layout/png.py
+	$(KPYTHON) layout/png.py build/gds/beglna.gds $@ 1600
 
 # ==============================================================================
 # Main job: every bench at the typical corner

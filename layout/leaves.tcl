@@ -47,23 +47,8 @@ proc device {name} {
     fail "no device $name in the size table"
 }
 
-# Line lengths between two ports of one leaf, from the ladders of ip/, so
-# that each line drawn between them in the macro has its simulated length.
-proc ladder_length {instance} {
-    set found {}
-    foreach path [glob $::root/ip/*.spice] {
-        set file [open $path]
-        foreach line [split [read $file] "\n"] {
-            if {[regexp -nocase "^${instance}\\s.*\\mlen=(\[0-9.\]+)u\\M" $line - length]} {
-                lappend found $length
-            }
-        }
-        close $file
-    }
-    if {[llength $found] != 1} {fail "ip/ holds [llength $found] ladders $instance with len=...u, not one"}
-    return [lindex $found 0]
-}
-
+# Lines between two ports of one leaf keep the length of their ladder in
+# ip/, so that the macro draws each line at its simulated length.
 set length_lp   [ladder_length XLp]
 set length_tlo1 [ladder_length Xtlo1]
 
@@ -210,7 +195,8 @@ proc resistor {name xc yc up down} {
 # edge at x = 0, y = 0 (and, with east, a second line on their east edge),
 # and a damper below: the resistor in a window under the pair, and its caps
 # in rows under it. Every bottom plate goes to the TopMetal2 ring.
-# Returns the resistor's tap on the pair's net (its top stack).
+# Returns the resistor's tap on the pair's net, a Metal5 tab off its upper
+# stack.
 proc shunt_group {main resistor damper columns east} {
     global collar_in tv2_in collar_out
     lassign [device $main] - - - nets a
@@ -237,6 +223,7 @@ proc shunt_group {main resistor damper columns east} {
     set y_damp [expr {$yr - 1.9}]
     stack $x_tap $y_tap 3 7 0.4 0.4
     stack $x_damp $y_damp 3 7 0.4 0.4
+    rect m5 [expr {$x_tap - 2.2}] [expr {$y_tap - 0.35}] $x_tap [expr {$y_tap + 0.35}]
     rect m7 [expr {$x_tap - 2.0}] [expr {$y_tap - 1.0}] [expr {$x_tap + 2.0}] [expr {$y1 - 0.2}]
 
     # damper caps in rows under the window, centred under the pair; rows sit
@@ -262,26 +249,12 @@ proc shunt_group {main resistor damper columns east} {
     collar $pair $gaps
     collar $group [list [list n [expr {$x_damp - 5.0}] [expr {$x_damp + 5.0}]]]
 
-    # the two collars joined round the window: bars along the pair's lower
-    # and the damper's upper collar, and a column at each end
-    set left  [expr {min($x1, $u1) - $collar_out}]
-    set right [expr {max($x2, $u2) + $collar_out}]
-    set width_collar [expr {$collar_out - $collar_in}]
-    foreach {y_in y_via x_gap} [list [expr {$y1 - $collar_in}] [expr {$y1 - $tv2_in}] $x_tap \
-                                     [expr {$v2 + $collar_in}] [expr {$v2 + $tv2_in}] $x_damp] {
-        set sign [expr {$y_via < $y_in ? -1 : 1}]
-        set y_out [expr {$y_via + $sign * ($collar_out - $tv2_in)}]
-        rect m6 $left $y_in $right $y_out
-        foreach {a c} [list $left [expr {$x_gap - 5.0}] [expr {$x_gap + 5.0}] $right] {
-            if {$c - $a >= 2.0} {rect via6 $a $y_via $c $y_out}
-        }
-    }
-    foreach {a c} [list $left [expr {$left + $width_collar}] [expr {$right - $width_collar}] $right] {
-        rect m6 $a [expr {$v2 + $collar_in}] $c [expr {$y1 - $collar_in}]
-        rect via6 $a [expr {$v2 + $tv2_in}] $c [expr {$y1 - $tv2_in}]
-    }
-    if {$left + $width_collar + 2.2 > $x_tap - 1.0 || $right - $width_collar - 2.2 < $x_damp + 1.0} {
-        fail "$resistor window too narrow for its stacks"
+    # the two collars joined on TopMetal2 by a column under each side of the
+    # pair's collar, so that each collar stays one TopMetal1 frame
+    set width_ring [expr {$collar_out - $tv2_in}]
+    if {$u1 > $x1 || $u2 < $x2} {fail "$damper narrower than $main"}
+    foreach a [list [expr {$x1 - $collar_out}] [expr {$x2 + $tv2_in}]] {
+        rect m7 $a [expr {$v2 + $tv2_in}] [expr {$a + $width_ring}] [expr {$y1 - $tv2_in}]
     }
 
     # feeds
@@ -297,7 +270,7 @@ proc shunt_group {main resistor damper columns east} {
 
     # vss on the pair's collar, north side
     label_at vss m7 $xc [expr {$y2 + ($tv2_in + $collar_out) / 2.0}]
-    return [list $x_tap $y_tap]
+    return [list [expr {$x_tap - 1.8}] $y_tap]
 }
 
 # ==============================================================================
@@ -331,7 +304,7 @@ report Cin_ti [expr {$y2 - $y1}] [expr {$x2 - $x1}] TM2
 set origin [list $length_lp 0]
 set tap [shunt_group Cb1 Rdb Cdb 2 0]
 label_at nb m7 0 0
-label_at nb m4 {*}$tap
+label_at nb m5 {*}$tap
 set origin {0 0}
 paint_contacts
 

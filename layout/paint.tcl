@@ -152,6 +152,26 @@ proc pin {name label} {
 }
 
 # ==============================================================================
+# Ladder lengths
+# ==============================================================================
+
+# len= of one line or coil ladder of ip/, in um
+proc ladder_length {instance} {
+    set found {}
+    foreach path [glob $::root/ip/*.spice] {
+        set file [open $path]
+        foreach line [split [read $file] "\n"] {
+            if {[regexp -nocase "^${instance}\\s.*\\mlen=(\[0-9.\]+)u\\M" $line - length]} {
+                lappend found $length
+            }
+        }
+        close $file
+    }
+    if {[llength $found] != 1} {fail "ip/ holds [llength $found] ladders $instance with len=...u, not one"}
+    return [lindex $found 0]
+}
+
+# ==============================================================================
 # Strap report
 # ==============================================================================
 
