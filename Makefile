@@ -30,7 +30,7 @@ MODEL_CASE   := tests/cases/model_params_tt.txt
 MODEL_TT     := build/model_tt/spec/model/tt/beglna_params.txt
 MODEL_PARAMS ?= $(MODEL_TT)
 
-.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
+.PHONY: all deps gds png density typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
 
 all: deps typical png
 
@@ -113,7 +113,7 @@ typical: gds
 # Tests and sign-off
 # ==============================================================================
 
-test: deps gds pytest model-test asdrawn signoff pending
+test: deps gds pytest model-test asdrawn density signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -134,6 +134,23 @@ model-test: $(MODEL_BUILD)/tb_beglna.vvp
 # eight instances drawn, while the extraction merges them
 asdrawn: gds
 	tclsh asdrawn/run.tcl
+
+# The kit's density deck on the deliverable, one thread: the slit rule
+# Slt.i must hold, and the global fill rules are printed as left to the chip.
+KLAYOUT  ?= klayout
+DRC_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+density: build/gds/beglna.gds layout/density.py
+	@mkdir -p build/density
+	@rm -f build/density/beglna.lyrdb build/density/beglna.log
+	$(KLAYOUT) -b -r $(DRC_DIR)/tech/drc/rule_decks/density.drc \
+	    -rd input=$(CURDIR)/build/gds/beglna.gds -rd topcell=beglna_macro -rd top_cell=beglna_macro \
+	    -rd report=$(CURDIR)/build/density/beglna.lyrdb -rd log=$(CURDIR)/build/density/beglna.log \
+	    -rd threads=1 -rd thr=1 -rd run_mode=deep \
+	    -rd drc_json=$(DRC_DIR)/python/sg13g2_pycell_lib/sg13g2_tech_mod.json \
+	    -rd drc_json_default=$(DRC_DIR)/tech/drc/rule_decks/sg13g2_tech_default.json \
+	    > build/density/run.log 2>&1 || { cat build/density/run.log; exit 1; }
+	$(PYTHON) layout/density.py build/density/beglna.lyrdb build/density/beglna.log beglna_macro
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

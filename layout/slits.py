@@ -15,10 +15,12 @@ import sys
 
 import klayout.db as db
 
+# the lines' slits are 3 um wide; the fill's are 6 um, which also keeps the
+# macro's TopMetal2 under the kit's 70% maximum density (TM2.d)
 SLIT_LONG  = 18.0
-SLIT_SHORT = 3.0
+SLIT_SHORT = 6.0
 PITCH_X    = 22.0
-PITCH_Y    = 18.0
+PITCH_Y    = 16.0
 EDGE       = 4.0
 WIDE       = 30.0
 
@@ -157,5 +159,7 @@ for plate in plates.each():
 layer = layout.layer(134, 24)
 top.shapes(layer).insert(slits)
 layout.write(output)
+density = (metal - slits).area() / top.bbox().area()
 print(f"slits.py: {kept.count()} slits along the lines ({dropped} left out by the rules), "
-      f"{fill.count() + added} in the fill; lowest share in a plate over 35 um: {100 * worst:.1f}%")
+      f"{fill.count() + added} in the fill; lowest share in a plate over 35 um: {100 * worst:.1f}%; "
+      f"TopMetal2 density {100 * density:.1f}%")
