@@ -390,7 +390,6 @@ proc wire {layer width points} {
     }
 }
 
-set x_pins [lindex [label_of lna_core vdd] 0]
 set columns {vss 3.0 bias 6.0 lp 9.0 vdd 12.0 iref 15.0 en 18.0}
 foreach {net offset} $columns {
     lassign [label_of lna_core $net] x y
@@ -418,7 +417,7 @@ set y_vdd_run [expr {$y_no - ($rail_in + $edge_ground) / 2.0}]
 set x_vdd_out [expr {$x_cold + 12.0}]
 set x_vdd_run [expr {$core_x1 - 4.0}]
 set y_vdd_top [expr {$core_y2 + 2.5}]
-wire m5 2.0 [list $x_nvdd $y_nvdd $x_vdd_out $y_nvdd $x_vdd_out $y_vdd_run]
+wire m5 3.0 [list $x_nvdd $y_nvdd $x_vdd_out $y_nvdd $x_vdd_out $y_vdd_run]
 set route [list $x_vdd_out $y_vdd_run $x_vdd_run $y_vdd_run $x_vdd_run $y_vdd_top $x_col(vdd) $y_vdd_top]
 wire m5 4.0 $route
 wire m4 4.0 $route
@@ -427,7 +426,13 @@ foreach {x y} $route {
 }
 wire m5 2.0 [list $x_col(vdd) $y_vdd_top $x_col(vdd) $y_pin(vdd)]
 wire m5 2.0 [list $x_vdd_run $y_vdd_top $x_vdd_run $y_ro]
-wire m5 1.0 [list $x_vdd_run $y_ro $x_ro $y_ro]
+wire m5 2.0 [list $x_vdd_run $y_ro $x_ro $y_ro]
+
+# Ro's supply end reaches nvdd only through this wire, which stands in
+# series with Ro
+strap beglna.tcl Ro_vdd_m5 [expr {$x_ro - $x_vdd_run + $y_ro - $y_vdd_top}] 2.0 M5
+strap beglna.tcl Ro_vdd_m4m5 [expr {$y_vdd_top - $y_vdd_run + $x_vdd_run - $x_vdd_out}] 4.0 M4/M5
+strap beglna.tcl Ro_vdd_tap [expr {$y_nvdd - $y_vdd_run + $x_vdd_out - $x_nvdd}] 3.0 M5
 
 # ==============================================================================
 # Rails and strips

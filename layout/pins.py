@@ -9,8 +9,8 @@
 #   pins(CELL,NAME)   one entry a label: x y layer, and the extent x1 y1 x2 y2
 #                     of its metal in a 0.6 um band across the label
 #   islands(CELL)     boxes of the groups of shapes closer than 5 um
-#   signal(CELL)      TopMetal2 boxes not joined to a vss label through
-#                     TopVia2 and TopMetal1
+#   signal(CELL)      TopMetal2 not joined to a vss label through TopVia2
+#                     and TopMetal1, as boxes
 #   tm1(CELL)         TopMetal1 boxes, each with vss or other
 #   sites(CELL,NAME)  for the labels asked for on the command line: the x of
 #                     each point of the label's wire, 0.25 um apart, where a
@@ -142,9 +142,10 @@ def main():
         signal, ground1 = vss_metal(layout, cell, vss_points)
         lines.append(f"set signal({name}) {{}}")
         for polygon in signal.each():
-            b = polygon.bbox()
-            lines.append(f"lappend signal({name}) {{{um(b.left * dbu)} {um(b.bottom * dbu)} "
-                         f"{um(b.right * dbu)} {um(b.top * dbu)}}}")
+            for part in polygon.decompose_trapezoids():
+                b = part.bbox()
+                lines.append(f"lappend signal({name}) {{{um(b.left * dbu)} {um(b.bottom * dbu)} "
+                             f"{um(b.right * dbu)} {um(b.top * dbu)}}}")
         lines.append(f"set tm1({name}) {{}}")
         for polygon in region(layout, cell, 126).each():
             b = polygon.bbox()

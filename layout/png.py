@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# png.py   picture of the drawn core for the documents
+# png.py   picture of a drawn layout for the documents
 # ------------------------------------------------------------------------------
 
 import os
