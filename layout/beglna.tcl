@@ -147,8 +147,8 @@ lassign [point lna_decap vdd m5] x_nvdd y_nvdd
 set x_supply [expr {$x_cold - ($east_x - $west_x)}]
 
 # lengths fixed by the leaves, checked against the ladders
-foreach {key from to} [list lp [expr {$x_nb - $x_in}] 0 tlo1 [expr {$y_no - $y_c2r}] 0] {
-    if {abs($from - $length($key)) > 0.01} {fail "$key is $from um in the leaves, not $length($key)"}
+foreach {key drawn} [list lp [expr {$x_nb - $x_in}] tlo1 [expr {$y_no - $y_c2r}]] {
+    if {abs($drawn - $length($key)) > 0.01} {fail "$key is $drawn um in the leaves, not $length($key)"}
 }
 
 # pads
