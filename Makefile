@@ -13,6 +13,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_core.gds
 LEAVES  := lna_input lna_output lna_decap
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+MACRO   := build/gds/beglna_macro.gds
+LEF     := build/beglna.lef
 
 # every configuration in signoff/, the included parts and locked limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -28,18 +30,18 @@ MODEL_CASE   := tests/cases/model_params_tt.txt
 MODEL_TT     := build/model_tt/spec/model/tt/beglna_params.txt
 MODEL_PARAMS ?= $(MODEL_TT)
 
-.PHONY: all deps gds png typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
+.PHONY: all deps gds png density typical test pytest model-test asdrawn signoff pending iip3 linearity crossings em em-rows plots clean
 
-all: deps typical
+all: deps typical png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==============================================================================
-# Drawn core and leaves
+# Drawn core, leaves and macro
 # ==============================================================================
 
-gds: $(GDS) $(LEAF_GDS)
+gds: $(GDS) $(LEAF_GDS) $(MACRO) build/gds/beglna.gds $(LEF)
 
 # npn13G2 with 2 to 10 emitters from the kit's PCell; Nx = 1 is read from
 # sg13g2_pr.gds itself
@@ -71,10 +73,32 @@ build/gds/leaves.stamp: layout/leaves.tcl layout/paint.tcl layout/extblock.py $(
 
 $(LEAF_GDS): build/gds/leaves.stamp
 
-png: doc/lna_core_layout.png
+# the macro: pin positions read from the drawn cells, Magic's assembly, and
+# the ground's slits, which Magic has no layer for
+build/gds/pins.tcl: $(GDS) $(LEAF_GDS) layout/pins.py
+	$(KPYTHON) layout/pins.py $@ $(GDS) $(LEAF_GDS) lna_core:gb2
+
+$(MACRO): build/gds/pins.tcl layout/beglna.tcl layout/paint.tcl layout/slits.py em/structures.py $(wildcard ip/*.spice)
+	@rm -f build/gds/beglna_macro_magic.gds $@ $(LEF)
+	BEGLNA_BUILD=build/gds BEGLNA_LEF=$(LEF) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/beglna.tcl \
+	    > build/gds/beglna_magic.log 2>&1 || { cat build/gds/beglna_magic.log; exit 1; }
+	@grep "beglna.tcl:" build/gds/beglna_magic.log
+	@test -s build/gds/beglna_macro_magic.gds -a -s $(LEF) || { cat build/gds/beglna_magic.log; exit 1; }
+	$(KPYTHON) layout/slits.py build/gds/beglna_macro_magic.gds build/gds/beglna_slits.txt $@
+
+$(LEF): $(MACRO)
+	@test -s $@
+
+build/gds/beglna.gds: $(MACRO)
+	cp $< $@
+
+png: doc/lna_core_layout.png doc/beglna_layout.png
 
 doc/lna_core_layout.png: $(GDS) layout/png.py
 	$(KPYTHON) layout/png.py $(GDS) $@ 1600
+
+doc/beglna_layout.png: build/gds/beglna.gds layout/png.py
+	$(KPYTHON) layout/png.py build/gds/beglna.gds $@ 1600
 
 # ==============================================================================
 # Main job: every bench at the typical corner
@@ -89,7 +113,7 @@ typical: gds
 # Tests and sign-off
 # ==============================================================================
 
-test: deps gds pytest model-test asdrawn signoff pending
+test: deps gds pytest model-test asdrawn density signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -110,6 +134,23 @@ model-test: $(MODEL_BUILD)/tb_beglna.vvp
 # eight instances drawn, while the extraction merges them
 asdrawn: gds
 	tclsh asdrawn/run.tcl
+
+# The kit's density deck on the deliverable, one thread: the slit rule
+# Slt.i must hold, and the global fill rules are printed as left to the chip.
+KLAYOUT  ?= klayout
+DRC_DIR  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+density: build/gds/beglna.gds layout/density.py
+	@mkdir -p build/density
+	@rm -f build/density/beglna.lyrdb build/density/beglna.log
+	$(KLAYOUT) -b -r $(DRC_DIR)/tech/drc/rule_decks/density.drc \
+	    -rd input=$(CURDIR)/build/gds/beglna.gds -rd topcell=beglna_macro -rd top_cell=beglna_macro \
+	    -rd report=$(CURDIR)/build/density/beglna.lyrdb -rd log=$(CURDIR)/build/density/beglna.log \
+	    -rd threads=1 -rd thr=1 -rd run_mode=deep \
+	    -rd drc_json=$(DRC_DIR)/python/sg13g2_pycell_lib/sg13g2_tech_mod.json \
+	    -rd drc_json_default=$(DRC_DIR)/tech/drc/rule_decks/sg13g2_tech_default.json \
+	    > build/density/run.log 2>&1 || { cat build/density/run.log; exit 1; }
+	$(PYTHON) layout/density.py build/density/beglna.lyrdb build/density/beglna.log beglna_macro
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \
