@@ -8,7 +8,7 @@
 
 * Magic extracts no inductance, so each strap and cap_cmim plate of the leaf
 * stands here at the pin that carries its current, sized from the strap table
-* that layout/leaves.tcl prints (make gds, layout as merged at d239aae). rsh
+* that layout/leaves.tcl prints (make gds, layout as merged at 00b6361). rsh
 * is TopMetal2 11, Metal5 and Metal2 88 mohm/sq, and 44 mohm/sq for Rser's
 * heads, whose Metal3 and Metal4 plates run in parallel. Each head takes its
 * current from the resistor along its whole 60 um, so each half of it counts

@@ -8,7 +8,7 @@
 
 * Magic extracts no inductance, so each strap and cap_cmim plate of the leaf
 * stands here at the pin that carries its current, sized from the strap table
-* that layout/leaves.tcl prints (make gds, layout as merged at d239aae). A
+* that layout/leaves.tcl prints (make gds, layout as merged at 00b6361). A
 * plate counts its whole side at 0.47 pH/um, which reads 12.1 pH for a 25.8 um
 * plate against 9.6 pH from the plate term of the kit's cap_rfcmim model.
 * rsh is TopMetal2 11 and TopMetal1 18 mohm/sq.
