@@ -15,12 +15,19 @@ proc run {args} {
 }
 
 # ==============================================================================
-# Extracted core, Q2 split back
+# Extracted core, Q2 split back, and extracted leaves
 # ==============================================================================
 
 file mkdir build/asdrawn
 puts [run signoff extract signoff/lna_core.toml lna_core]
 puts [run tclsh asdrawn/split_q2.tcl build/extracted/lna_core.spice build/asdrawn/lna_core.spice]
+
+# the leaves as extracted, unchanged
+set leaves {lna_input lna_output lna_decap}
+puts [run signoff extract signoff/beglna.toml {*}$leaves]
+foreach leaf $leaves {
+    file copy -force build/extracted/$leaf.spice build/asdrawn/$leaf.spice
+}
 
 # ==============================================================================
 # sparam rows at their own corners and seeds

@@ -14,7 +14,7 @@ set devices {
     {lna_input   Cb1    cap_cmim  {nb vss}     25.8   25.8   2}
     {lna_input   Rdb    rppd      {nb ndb}     20     0.5    1}
     {lna_input   Cdb    cap_cmim  {ndb vss}    25.8   25.8   2}
-    {lna_output  Rser   rppd      {c2 c2r}     60     0.5    1}
+    {lna_output  Rser   rppd      {c2 c2r}     40     0.5    1}
     {lna_output  Ro     rppd      {no vdd}     2      2.6    1}
     {lna_output  Cout   cap_cmim  {no to}      10.4   10.4   1}
     {lna_decap   Cdd    cap_cmim  {vdd vss}    25.8   25.8   2}
