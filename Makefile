@@ -152,11 +152,23 @@ density: build/gds/beglna.gds layout/density.py
 	    > build/density/run.log 2>&1 || { cat build/density/run.log; exit 1; }
 	$(PYTHON) layout/density.py build/density/beglna.lyrdb build/density/beglna.log beglna_macro
 
+# The configurations run side by side, each with its own log, which is
+# printed whole once every run has ended; any run that fails fails the target.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config; \
-	done
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

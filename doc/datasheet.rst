@@ -13,7 +13,10 @@ beglna is a 30 GHz low-noise amplifier hard macro in IHP SG13G2 for the
 receive front end of a millimetre-wave radio. It takes a 50 ohm RF source and
 drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter
 stage under a common-base cascode gives the gain. A beta-helper current
-mirror sets the collector current from the chip's bias reference, and
+mirror sets the collector current from the chip's bias reference, about 20
+times the reference current. Q1 has sixteen emitters against Qref's one,
+and a 40 ohm rsil under Qref's emitter lifts the ratio by exp(IREF Re/Vt),
+which the rsil's temperature coefficient holds near 1.27 over temperature.
 sg13_hv switches clamp both bases and open the reference input when the
 macro is disabled. A low-power mode (lp high) halves the collector current
 for a receiver that listens at reduced gain (section 14).
@@ -22,7 +25,7 @@ The input is matched by a DC block (Cin), a shunt coil (Lp) whose cold end
 is shorted by a 2 pF cap_cmim (Cb1), and a series coil (Ls). The output is
 matched by a shunt coil to the supply (Lo), de-Q'd by an rppd (Ro) across
 it, and a series DC block (Cout). Lp and Lo are shorted stubs of the
-interconnect's line, and Ls is a short length of it. A 3.3 ohm rppd (Rser) in series with Q2's
+interconnect's line, and Ls is a short length of it. A 5 ohm rppd (Rser) in series with Q2's
 collector keeps the real part seen back into the cascode at several ohms up
 to 200 GHz. rppd and cap_cmim dampers on the cold end
 of Lp and on the local supply keep the macro stable at low frequencies. The
@@ -112,7 +115,7 @@ order.
      - coplanar ground plane, circuit reference and substrate
    * - iref
      - input
-     - bias reference, 300 uA sourced into the pin (section 9)
+     - bias reference, 285 uA sourced into the pin (section 9)
    * - en
      - input
      - enable, active high, CMOS levels referred to VDD, gate load only
@@ -241,7 +244,7 @@ Wake-up is the time from EN crossing VDD/2 to the last moment at which Q2's
 collector current leaves 1% of its final value, the mean of the 10 ns before
 EN falls. The testbench drives EN through 1 kohm with 100 ps edges, rising
 at 5 ns and falling at 205 ns. In the sign-off run the macro wakes in
-50.8 ns at tt and 68.7 ns at slow_hot, the slowest corner (extracted). The
+49.8 ns at tt and 69.1 ns at slow_hot, the slowest corner (extracted). The
 figure below shows Q2's collector current and EN at the four corners from
 the same run.
 
@@ -285,9 +288,8 @@ The cascode's own margin is held by the c2_margin row. The c2_port
 testbench replaces the output match by a 50 ohm port and reads the
 resistance looking back into Q2's collector from 40 to 200 GHz. Without
 Rser it was 1.24 ohm at fast_cold, set by the extracted capacitance on c1
-and c2. With Rser it is 4.10 ohm at fast_cold and 5.6 to 7.0 ohm at the
-other corners in the sign-off run (extracted), and 4.37 ohm at the crossing
-of slow passives with fast transistors (``make crossings``, extracted). The
+and c2. With Rser it is 4.18 ohm at fast_cold and 5.1 to 5.9 ohm at the
+other corners in the sign-off run (extracted core and leaves). The
 sweep stops at 200 GHz, for which the ladders' sections are sized, and the
 wiring to Rser outside the core is not estimated.
 
@@ -319,26 +321,21 @@ the four corners.
 The extraction merges Q2's eight drawn instances into two devices, which
 changes its substrate capacitance and mismatch draws. ``make asdrawn`` holds
 the S-parameter rows to a copy of the extracted netlist with Q2 split back
-as drawn, and runs in ``make test``. Over the 20 seeds it reads S22 of
--8.01 dB at slow_cold and S11 of -10.05 dB at slow_hot (``make asdrawn`` on
-this version, extracted core with Q2 as drawn). S21 over the seeds, which
-the specification's row holds at every corner, reads 10.87 dB at slow_hot
-(sample 15) with Q2 as drawn, under its 11 dB, against 11.10 dB in the
-sign-off run. It stands in the pending list, and ``make asdrawn`` prints it
-as a listed miss. The same check read 10.86 dB on the version before the
-low-power mode, once the row ran at the four corners, so the gain margin
-over the seeds at slow_hot is the next design step.
+as drawn, and runs in ``make test`` with the leaves extracted. Over the 20
+seeds it reads S21 of 11.54 dB at slow_hot (sample 9), S22 of -8.36 dB at
+slow_cold and S11 of -9.89 dB at slow_hot (``make asdrawn`` on this version),
+against 11.61, -8.56 and -9.62 dB in the sign-off run.
 
 9 Bias reference and supply
 ===========================
 
-The reference must be 300 uA sourced into iref by a generator on the same
+The reference must be 285 uA sourced into iref by a generator on the same
 supply, such as the chip's bias generator. Such a generator cannot drive the
 pin above VDD. A source that stays on while EN is low and can drive the pin
 more than a diode drop above VDD would push its current through the off
 reference switch and its well. The generator needs at least 0.15 V across
 it. The testbenches use a 1:1 sg13_hv PMOS mirror on the supply, which holds
-300 uA within 7% down to 0.15 V, and leave it running while EN is low. In
+285 uA within 7% down to 0.15 V, and leave it running while EN is low. In
 the sign-off run the pin stays 0.254 V below VDD at 2.0 V and slow_cold, the
 least (extracted).
 
@@ -430,8 +427,8 @@ figure and IP3 change at the edge. An unknown lp drives NaN, as an unknown
 EN does.
 
 The table below compares the model with the transistors in the sign-off run
-(model from block runs on the extracted core, macro S21 from an .sp run on
-the extracted core).
+(model from block runs on the extracted core and leaves, macro S21 from an
+.sp run on the extracted core and leaves).
 
 .. list-table::
    :header-rows: 1
@@ -443,65 +440,65 @@ the extracted core).
      - slow_cold
      - fast_cold
    * - S21 of the macro, transistors (dB)
-     - 14.46
-     - 11.71
-     - 15.22
-     - 17.17
+     - 14.92
+     - 12.22
+     - 15.51
+     - 17.57
    * - Gain of the model (dB)
-     - 14.35
-     - 11.65
-     - 15.17
-     - 16.99
+     - 14.88
+     - 12.21
+     - 15.50
+     - 17.49
    * - Difference (dB)
-     - 0.104
-     - 0.059
-     - 0.050
-     - 0.172
+     - 0.039
+     - 0.011
+     - 0.017
+     - 0.078
    * - Noise figure of the model (dB)
-     - 3.20
-     - 4.33
-     - 2.58
-     - 2.22
+     - 2.88
+     - 3.96
+     - 2.30
+     - 1.89
    * - Wake-up of the model (ns)
-     - 50.8
-     - 68.7
-     - 61.2
-     - 54.3
+     - 49.8
+     - 69.1
+     - 61.4
+     - 48.9
    * - Supply current enabled, model (mA)
-     - 5.43
-     - 5.33
-     - 5.19
-     - 5.54
+     - 6.63
+     - 6.55
+     - 6.30
+     - 6.68
    * - Input IP3 of the model (dBm)
-     - -0.41
-     - 3.76
-     - 0.30
-     - -4.85
+     - 9.35
+     - 10.59
+     - -1.35
+     - 0.17
    * - S21 with lp high, transistors (dB)
-     - 10.95
-     - 7.94
-     - 12.31
-     - 14.10
+     - 10.74
+     - 7.71
+     - 12.05
+     - 13.95
    * - Gain of the model with lp high (dB)
-     - 10.84
-     - 7.87
-     - 12.25
-     - 13.92
+     - 10.69
+     - 7.70
+     - 12.03
+     - 13.87
    * - Difference with lp high (dB)
-     - 0.117
-     - 0.071
-     - 0.061
-     - 0.184
+     - 0.045
+     - 0.020
+     - 0.024
+     - 0.082
    * - Noise figure of the model with lp high (dB)
-     - 3.67
-     - 4.95
-     - 2.82
-     - 2.40
+     - 3.33
+     - 4.64
+     - 2.61
+     - 2.14
    * - Supply current with lp high, model (mA)
-     - 3.10
-     - 3.02
-     - 2.92
-     - 3.19
+     - 3.14
+     - 3.07
+     - 2.97
+     - 3.22
 
 The model's disabled current is taken at each corner's own temperature and
 is below 0.2 nA at all four. The specification's disabled-current row is
@@ -509,28 +506,28 @@ held at 85 C on the transistors (section 5).
 
 Records too long for CI use the model. ``make linearity`` runs the model on
 the tt parameters of the extracted core and writes runs/model_linearity.txt.
-It reads an input 1 dB compression point of -10.05 dBm and an input IP3 of
--0.41 dBm (model). The model's IP3 comes from the stage's DC cubic and
-leaves out the charge nonlinearity at 30 GHz, so it is about 2 dB above the
--2.26 dBm of the two-tone transient on the transistors at tt (stretch row
-iip3, extracted). The model's compression point should be read with that
-offset.
+That record was made on the version before the gain margin (input 1 dB
+compression point of -10.05 dBm, input IP3 of -0.41 dBm, model) and was not
+rerun on this one. On this version the model's IP3 parameter from the
+stage's DC cubic reads 9.35 dBm at tt, against -1.58 dBm from the two-tone
+transient on the transistors (stretch row iip3, extracted). The model's IP3
+is held to no row, and its figures should not be used for linearity until
+the cubic is taken from a transient of the stage.
 
 A self-checking testbench, model/tb_beglna.sv, runs in ``make test``. It
 exercises enable and disable and the supply at 2.0 and 2.4 V, toggles lp
 while enabled and while disabled, checks the gain of each mode, the
 wake-up, turn-off and switching times and the disabled current against the
 parameter file it is given, and fails on any unknown or NaN output. A planted fault, Lo's
-length mistyped (472 um for 372 um), moves the output match's block
-parameters under the model_s21 row. With the drawn leaves, before the
-output match is centred again, it takes the model's gain at slow_hot from
-10.36 to 8.96 dB (``signoff sim signoff/beglna.toml model --corner
-slow_hot`` with and without the patch, extracted core and leaves).
+length with two digits swapped (219 um for 291 um), moves the output
+match's block parameters under the model_s21 row: it takes the model's gain
+at slow_hot from 12.21 to 10.40 dB (``signoff sim signoff/beglna.toml model
+--corner slow_hot`` on a patched copy, extracted core and leaves).
 
 11 Layout
 =========
 
-lna_core is drawn by layout/lna_core.tcl and measures 472 x 62 um, 29,380 um2
+lna_core is drawn by layout/lna_core.tcl and measures 477 x 63 um, 30,073 um2
 by the area figure of ``signoff run signoff/lna_core.toml`` on the same
 commit. That run passes DRC with zero errors and LVS with a match. The cascode is at the left. Its
 bottom row holds Q1's eight instances with Qref in the middle, each Q2
@@ -592,6 +589,69 @@ The core's pins are listed below.
      - Metal4
      - right edge
      - lp port
+
+The whole macro, beglna_macro, is assembled by layout/beglna.tcl from the
+drawn core, the three leaves of section 1 and the pads, with every line and
+coil drawn in the cross-section of section 13 at the length of its ladder
+(the script prints each length, and a test holds them equal). RFIN and RFOUT
+are ground-signal-ground pads at 100 um pitch, and VDD, IREF, EN and LP have
+pads of their own, each 60 um square. Every ground is one slotted coplanar
+plane on TopMetal2, stitched to TopMetal1. The outline is 1049.0 x 485.6 um
+(0.509 mm2) from the LEF abstract, build/beglna.lef, which ``make`` writes
+with build/gds/beglna.gds. ``signoff run signoff/beglna_macro.toml``
+compares the macro's connectivity by LVS against a netlist in which each
+line, coil and pad is a wire, and its one row is the supply current of the
+extracted macro at tt with EN high.
+
+.. image:: beglna_layout.png
+   :alt: beglna_macro as drawn
+
+The pins of the abstract are listed below, each on TopMetal2, with the
+centre of its pad from the outline's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 35 35
+
+   * - Pin
+     - Layer
+     - Centre (um)
+     - Pad
+   * - rfin
+     - TopMetal2
+     - 487.2, 40.0
+     - signal of the lower ground-signal-ground pad
+   * - rfout
+     - TopMetal2
+     - 487.2, 445.6
+     - signal of the upper ground-signal-ground pad
+   * - vdd
+     - TopMetal2
+     - 40.0, 352.0
+     - left edge
+   * - iref
+     - TopMetal2
+     - 1009.0, 306.5
+     - right edge
+   * - en
+     - TopMetal2
+     - 1009.0, 406.5
+     - right edge
+   * - lp
+     - TopMetal2
+     - 1009.0, 206.5
+     - right edge
+   * - vss
+     - TopMetal2
+     - the ground plane; the pin is its lower-left plate
+     - ground pads beside rfin and rfout
+
+Fill is left to the chip. Every plate over 35 um carries slits to the kit's
+slit rule, and ``make density`` in ``make test`` runs the kit's density deck
+on build/gds/beglna.gds and fails on any Slt.i error. The same deck reports
+the fill rules AFil.g, GFil.g, M1.j to M5.j and TM1.c, which the chip's fill
+must meet. The sign-off's own DRC runs the slit rule only with those fill
+rules, so its density item stands as a tool row in signoff/pending.
 
 12 Gain and noise budget
 ========================
@@ -694,10 +754,10 @@ coils' ladders are held at a Q of 10 at their input.
      - 168.6 pH, Q 12.0
      - 156.9 pH, Q 11.2
    * - Lo
-     - 372 um
-     - 197.7 pH, Q 10
-     - 213.4 pH, Q 11.4
-     - 201.8 pH, Q 10.8
+     - 291 um
+     - 143.5 pH, Q 10
+     - 159.3 pH, Q 12.1
+     - 147.6 pH
    * - Ls
      - 43.5 um
      - 19.3 pH, Q 10
@@ -706,14 +766,16 @@ coils' ladders are held at a Q of 10 at their input.
 
 The stubs as solved read about 4 pH more than their ladders, which is the
 drawn short at the far end. runs/em.txt also lists each coil's impedance
-beside its ladder's at 68, 135 and 200 GHz. Lo opens near 68 GHz in both
-(847 - j297 ohm solved, 1202 - j3 ohm ladder) and shorts again near
-135 GHz (3.4 + j8.5 ohm against 2.9 - j0.8 ohm).
+beside its ladder's at 68, 135 and 200 GHz. At 291 um Lo opens near 87 GHz,
+and at 68 GHz it reads 20.5 + j137 ohm solved against 14.1 + j125 ohm for
+its ladder, and at 135 GHz 3.6 - j26.9 ohm against 4.0 - j37.6 ohm.
 
 ``make em-rows`` ran the sparam, noise and wake testbenches at tt and
 slow_hot on the extracted core with every line at the solver's Q of 13.84
 and the coils at their solver Q with the port transition taken off (11.20
-for Lp, 10.77 for Lo), runs/em_rows.txt. Every row held. The table below
+for Lp, 11.22 for Lo), runs/em_rows.txt, on the extracted core and leaves.
+Every row held but the low-power mode's S21 at slow_hot at the Q of 10
+(7.71 dB, listed), which reads 8.07 dB at the solver's Q. The table below
 sets the main figures beside those of the same testbenches at the Q of 10.
 
 .. list-table::
@@ -726,30 +788,30 @@ sets the main figures beside those of the same testbenches at the Q of 10.
      - slow_hot, Q of 10
      - slow_hot, solver Q
    * - S21 at 30 GHz
-     - 14.46 dB
-     - 14.71 dB
-     - 11.72 dB
-     - 12.00 dB
+     - 14.92 dB
+     - 15.22 dB
+     - 12.22 dB
+     - 12.56 dB
    * - S11, 28 to 32 GHz
-     - -13.1 dB
-     - -13.0 dB
-     - -10.9 dB
-     - -10.8 dB
+     - -11.4 dB
+     - -11.3 dB
+     - -10.0 dB
+     - -9.9 dB
    * - S22, 28 to 32 GHz
-     - -12.3 dB
+     - -12.4 dB
      - -12.1 dB
-     - -10.2 dB
-     - -10.1 dB
+     - -10.4 dB
+     - -10.3 dB
    * - Noise figure at 30 GHz
-     - 3.24 dB
-     - 3.12 dB
-     - 4.33 dB
-     - 4.17 dB
+     - 2.89 dB
+     - 2.77 dB
+     - 3.94 dB
+     - 3.79 dB
    * - Wake-up
-     - 48.7 ns
-     - 48.7 ns
-     - 68.9 ns
-     - 68.9 ns
+     - 49.8 ns
+     - 49.8 ns
+     - 69.1 ns
+     - 69.0 ns
 
 14 Low-power mode
 =================
@@ -758,7 +820,8 @@ With lp high the collector current is halved, for a receiver that listens
 at reduced gain. A second reference, Qref2 (one npn13G2 emitter, drawn
 above Qref between the Q1 halves), joins the mirror through a 10 um
 sg13_hv NMOS in its base feed, with its own base resistor equal to Rbref.
-The mirror then runs 16:2, and each reference sits at Q1's current density.
+The mirror then runs 16:2 from Qref2, which carries a little over half of
+IREF while Qref's share is held down by its emitter rsil.
 The switch carries only Qref2's base current, so its drop (0.4 mV at
 slow_hot) is about a fifth of the base resistor's. A weak sg13_hv clamp holds
 Qref2's base at vss while lp is low, and a two-inverter buffer releases the
@@ -785,83 +848,85 @@ falls, in a transient that toggles lp while the macro is enabled.
      - fast_cold
    * - Supply power (mW)
      - at most 7
-     - 6.81
+     - 6.91
      -
      -
      -
    * - Supply power, worst of 20 seeds (mW)
      - at most 7
-     - 7.47 (missed)
+     - 8.02 (missed)
      -
      -
      -
    * - S21 at 30 GHz (dB)
      - at least 8
-     - 10.95
-     - 7.94 (missed)
-     - 12.31
-     - 14.10
+     - 10.74
+     - 7.71 (missed)
+     - 12.05
+     - 13.95
    * - S11, 28 to 32 GHz (dB)
      - at most -8
-     - -13.90
-     - -12.26
-     - -11.66
-     - -12.20
+     - -10.94
+     - -10.41
+     - -9.82
+     - -12.05
    * - S22, 28 to 32 GHz (dB)
      - at most -8
-     - -12.22
-     - -10.57
-     - -9.65
-     - -9.19
+     - -11.14
+     - -10.99
+     - -10.48
+     - -8.44
    * - Noise figure at 30 GHz (dB)
      - at most 6
-     - 3.65
-     - 4.95
-     - 2.84
-     - 2.45
+     - 3.35
+     - 4.66
+     - 2.62
+     - 2.18
    * - Rollett K, 0.1 to 200 GHz
      - at least 1
-     - 4.78
-     - 6.43
-     - 4.08
-     - 3.54
+     - 5.14
+     - 7.01
+     - 4.46
+     - 3.73
    * - Switching time, lp toggled while enabled (ns)
      - at most 100
-     - 12.7
-     - 11.5
-     - 13.4
-     - 15.1
+     - 16.5
+     - 14.2
+     - 17.1
+     - 19.2
    * - Wake-up from EN (ns)
      - at most 100
-     - 50.3
-     - 67.7
-     - 61.8
-     - 37.5
+     - 50.9
+     - 68.5
+     - 62.5
+     - 37.8
    * - Largest Vce at 2.4 V, operating point (V)
      - at most 1.3
-     - 1.245
-     - 1.252
      - 1.242
-     - 1.236
+     - 1.249
+     - 1.238
+     - 1.232
    * - Largest Vce at 2.4 V, enable edges (V)
      - at most 1.3
-     - 1.264
-     - 1.287
-     - 1.243
-     - 1.245
+     - 1.263
+     - 1.285
+     - 1.242
+     - 1.244
 
 Edwards-Sinsky mu stays at 1 or more up to 200 GHz at every corner, the
 disabled current at 85 C is at most 1.3 nA, the reference pin keeps at
-least 0.276 V below VDD at 2.0 V, and the reference step overshoots by
-under 0.01% (sign-off run, extracted). The model's gain with lp high agrees
-with the transistors within 0.184 dB (section 10). A planted fault, Qref2's
+least 0.277 V below VDD at 2.0 V, and the reference step overshoots by
+under 0.02% (sign-off run, extracted). The model's gain with lp high agrees
+with the transistors within 0.082 dB (section 10). A planted fault, Qref2's
 clamp driven from lpon in place of lpoff, leaves Qref2 off with lp high and
 takes the mode's power to about 12 mW, which fails lp_power.
 
 Two rows are missed and stand in the pending list. Over the mismatch seeds
-the mode draws up to 7.47 mW, because the two single-emitter references
-spread its current by about 8% (1 sigma) and 0.69 mA of the reference,
-divider and helper currents does not scale with the mode. At slow_hot S21
-is 7.94 dB (7.83 dB with Q2 as drawn), and more current would fail the
-power row. Three attempts at each, and the analysis, are recorded in the
-project's note on the mode's power and gain (doc/notes/lp-power-gain.rst).
+the mode draws up to 8.02 mW (sample 6). With lp high Q1 follows Qref2's
+single emitter, whose area the kit draws with a 10% sigma, and about 0.7 mA
+of the reference, divider and helper currents does not scale with the mode.
+At slow_hot S21 is 7.71 dB (7.58 dB with Q2 as drawn), and more current
+would fail the power row at tt. The attempts, and the analysis, are
+recorded in the project's notes on the mode's power and gain
+(doc/notes/lp-power-gain.rst) and on the gain margin
+(doc/notes/gain-margin.rst).

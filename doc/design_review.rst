@@ -571,8 +571,7 @@ specification (the lines and coils solved by EM, the whole macro drawn, a
 low-power mode) was then given with the specification to one reviewer who
 had no part in it, who worked failing cases by hand from the kit's files.
 E1 to E5 are its findings, each checked before the plan was changed. E2
-was built with the low-power mode. E3 and E5 belong to the step that draws
-the macro and stay open until it is built.
+was built with the low-power mode, and E3 and E5 with the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +643,13 @@ the macro and stay open until it is built.
        leaves fill to the chip cannot pass, so a solid ground would pass
        the sign-off's DRC.
      - serious
-     - Open for the drawn macro. The EM structures keep every plate under
-       35 um in one direction, so the rule does not apply to them.
-     - none yet
+     - Built with the drawn macro. Every ground plate over 35 um carries
+       slits along the lines and in its fill, and the kit's density deck
+       runs on build/gds/beglna.gds on one thread in make test, failing on
+       any Slt.i error and listing the fill rules left to the chip. The
+       sign-off's own density item stays a 'tool:' row of the pending
+       list.
+     - make density in make test
    * - E4
      - Four-section ladders cannot follow the drawn stubs to 200 GHz: a
        350 um stub opens near 68 GHz and shorts again near 135 GHz.
@@ -661,8 +664,13 @@ the macro and stay open until it is built.
      - A leaf's row and DRC cannot see a poor strap or a missing ground
        via, because Magic extracts capacitance only.
      - moderate
-     - Open for the drawn macro.
-     - none yet
+     - Built with the drawn macro. Each leaf's straps and cap_cmim plates
+       stand outside it as R and L from the lengths that the leaf script
+       prints, and the macro is a cell of its own, beglna_macro, whose LVS
+       netlist holds each line and coil as a wire. A TopVia1 ring left out
+       under the shunt caps' collars fails that LVS.
+     - the leaves' rows cb1_short, cout_series and decap_short; LVS of
+       beglna_macro; the fault beglna_macro_cb1_via
 
 The ladders, coils, matches and dampers as changed by these fixes were then
 given with the specification to a reviewer who had no part in them, who
@@ -711,10 +719,11 @@ findings.
        inductive at 30 GHz and moves the S11 and S22 centres down by 1.1 to
        1.4 GHz (hand).
      - serious
-     - Open for the drawn macro (E5). The leaves' plate and strap
-       inductance will stand outside each leaf, from the drawn lengths, and
-       the matches are centred again with them.
-     - none yet
+     - Built with the drawn macro (E5). Each plate counts its whole side
+       at 0.47 pH/um (12.1 pH for a 25.8 um plate, against 9.6 pH from the
+       cap_rfcmim plate term) outside its leaf, and the output match was
+       centred again with the leaves extracted.
+     - the leaves' rows; s22 and s22_mismatch at every corner
    * - L4
      - Cout at the cap corners moves the output's conductance by about 7%,
        which could take the worst seed's S22 under -8 dB at the passive
@@ -736,17 +745,16 @@ findings.
      - The 10 ohm Cb1 damper loads the 30 GHz path, 0.24 dB of S21 and
        0.18 dB of noise figure (hand).
      - minor
-     - Kept. A larger Cb1 of parallel plates is the candidate when the
-       input network is drawn.
+     - Kept. The input network was drawn with Cb1 at 2 pF, and its short
+       reads at most 1.19 ohm at 30 GHz with its straps (cb1_short).
      - the input network's leaf row, when drawn
    * - L7
      - Magic's cap_cmim generator clamps plates at 30 um, so Cb1, Cdd and
        Cdb (36.5 um) and Cddp (73 um) cannot be drawn as single plates.
      - moderate
-     - Open for the drawn macro: arrays of plates under 30 um. The EM
-       structures keep every plate at 26 um or less, and the kit's DRC of
-       each is clean but for the fill rules.
-     - runs/em_drc.txt; the leaves' DRC, when drawn
+     - Built: Cb1, Cdb and Cdd are two equal 25.8 um plates each and Cddp
+       six of 29.77 um, within 0.2% of the single plates' capacitance.
+     - DRC and LVS of lna_input and lna_decap
    * - L8
      - The ladder's resistance is flat in frequency, and at DC about 12
        times the metal's, so Q2's Vce reads 13 to 16 mV low through Lo and
@@ -763,26 +771,178 @@ dampers and Ro, the supply damper's peak (17.5 ohm at 2.1 GHz against
 376 ohm undamped), the Lp and Cb1 damper against its optimum, the noise
 figure with L1 and L3 counted (about 4.5 dB), and the disabled current.
 
-7 Status
+7 Review of the EM step
+=======================
+
+The landed EM step was read as a designer would: the field-solver record and
+its cross-section script, the ladders and matches, the em-rows and crossing
+records, and the seeds of the sign-off run. R18 to R20 come from that reading
+and from runs of the project's own benches outside its corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R18
+     - S21 over the mirror's 20 mismatch seeds at slow_hot read 11.25 dB
+       against 11.72 dB nominal, while the locked S21 mismatch row ran at
+       tt alone. Q2 as drawn cost 0.13 dB more, the crossing of fast
+       passives with slow transistors read 11.11 dB nominal, and the drawn
+       leaves' plate and feed inductance was still to come.
+     - moderate
+     - The locked row runs at the four corners, and the project row
+       s21_margin holds 11.5 dB over the seeds at slow_hot. Q1 runs 20:1
+       from the mirror through a 40 ohm rsil under Qref's emitter, with
+       IREF lowered to 285 uA so that the low-power mode keeps its current
+       (three attempts in the note on the gain margin). With the leaves
+       drawn and extracted, Rser was narrowed to 40 um and Lo centred
+       again at 291 um.
+     - s21_mismatch at every corner; s21_margin; make asdrawn
+   * - R19
+     - Every ngspice run of the macro printed "The temperature limiting
+       function received NaN" once before its operating point converged.
+     - minor
+     - No instance is the source. At the first Newton iterate every MOS is
+       off, nodes fed only through off sg13_hv devices (the reference pin,
+       the helper's collector) take huge values, PSP returns NaN there, and
+       it reaches the thermal node of every self-heated npn13G2, where the
+       limiter reports it and gmin stepping recovers. Runs restarted from a
+       nodeset of their own solution, which do not print it, agree within
+       one count in the sixth digit in 14 of 16 bias runs; the two tt runs
+       with lp low could not be started without it. The circuit is not
+       changed for the simulator's start.
+     - the bias and wake rows at every corner; the note on the thermal NaN
+   * - R20
+     - The model's parameter run at fast_hot_low stopped with
+       "model_stage printed stage_gm_ms 0 times": ngspice's standard error,
+       written at once, landed inside a figure line of standard output,
+       which is written in 4 kB blocks to the same file.
+     - moderate
+     - Each block deck prints its figures into a file of its own, and
+       model/params.tcl keeps standard error apart and refuses a missing,
+       doubled or unparsed figure. The singular-matrix warning is
+       ngspice's first pivot search at nodes that only r3_cmc resistor
+       terminals reach; every node has its DC path, and with pivrel at
+       1e-9 the warning goes and the figures agree to nine digits. The
+       same cut stopped the model bench at slow_hot with lp high on a
+       later version, before this fix was merged.
+     - tests of the figure reader with a cut log; the model bench at the
+       crossings in make crossings
+
+8 Review of the gain margin and the drawn leaves
+================================================
+
+The changed plan (the rsil under Qref's emitter with IREF at 285 uA, the
+leaves drawn with their straps outside them, Rser narrowed to 40 um and Lo
+centred at 291 um, Ro's drawn supply return) was given with the
+specification to one reviewer who had no part in it. The reviewer worked
+cases by hand and with single-device decks on the kit's models, without the
+design's netlists, so the plan's omissions (the helper's collector
+resistor, the base-feed resistors, the bench's mirror) were filled with the
+reviewer's own values. Each finding was checked against the design before
+it was answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - Q1 and Q2 dissipate about 14 mW, and Qref warms from them over tens
+       of microseconds. Q1's current falls about 2.1%/K of Qref's rise, so
+       0.5 K of late warming breaks the 1% wake-up band, which no ngspice
+       bench can show because the simulator couples no two devices
+       thermally.
+     - serious (unproven)
+     - None in this step. Qref sits between the two Q1 halves by the plan
+       (section 6 of the architecture), so that it shares their
+       temperature and the mirror tracks it; the coupling is then a second
+       tail whose size needs a thermal model of the layout, which the
+       project does not have. The case is recorded here, and the wake-up
+       rows judge self-heating of each device alone.
+     - none; wake and lp_wake cover each device's own thermal tail
+   * - G2
+     - The low-power mode's two rows cannot both hold over the seeds: lp
+       power 6.91 mW nominal and about 7.6 mW at the worst seed, lp S21
+       about 7.8 dB at slow_hot.
+     - moderate
+     - Both rows are the project's own and stay listed in signoff/pending
+       with their figures and three recorded attempts (the notes on the
+       low-power gain and on the gain margin).
+     - lp_power_mismatch, lp_s21
+   * - G3
+     - With the helper's collector on VDD, Vce(Qh) reaches 1.52 to 1.66 V
+       at 2.4 V.
+     - none
+     - The helper's collector sits behind Rhc (htop), half of hel below
+       VDD, which the plan put to review did not say. The row vce_hbt
+       holds every npn13G2 at 1.3 V at 2.4 V.
+     - vce_hbt and lp_vce_hbt at every corner
+   * - G4
+     - The reference pin sits two Vbe up, leaving about 0.28 V at 2.0 V and
+       -40 C for MPr and the chip's generator, and the rsil makes Q1 more
+       sensitive to IREF (1.3 against 1.08).
+     - moderate
+     - The pin's headroom is a row (0.15 V at 2.0 V, met at slow_cold),
+       the bench's 1:1 mirror holds the current within 7% down to 0.15 V,
+       and the datasheet states the generator's compliance.
+     - iref_headroom and lp_iref_headroom; bias_loop
+   * - G5
+     - The plan's mirror arithmetic (a lift of 1.27) ignores Q1's emitter
+       resistance and self-heating; the kit reads a lift of about 1.41 and
+       a ratio of 22.5:1 at tt.
+     - minor
+     - The datasheet takes the ratio and the power from the bias and wake
+       benches, not from the formula. Power at tt and over the seeds stays
+       well inside 20 mW.
+     - power and power_mismatch
+   * - G6
+     - The base-feed balance Rbref:Rb1 was left at 16:1 while the mirror
+       runs about 20:1, an error of about 0.3 IB1 Rb1 in Q1's base.
+     - minor
+     - Kept. Rb1 is about 250 ohm, so the residue is about 1 mV at Q1's
+       base current (a few percent of Q1's current), which the simulated
+       mirror ratio and every row include at each beta corner.
+     - bias mirror_ratio at every corner
+   * - G7
+     - A coarse time step shows false ringing in a wake-up transient.
+     - minor
+     - The wake benches limit their step; the reviewer's own deck used
+       20 ns.
+     - wake at every corner
+
+The reviewer also checked and found holding: the cascode's Vce at both
+supplies, Qref out of saturation with Rc 20% high, the ratio within 1.5%
+from -40 to 85 C, Re1 over the rsil corners (Q1 within 3.7%), Rser at 5.0
+ohm with 0.22 mA/um at the worst seed, and the current per emitter. The
+output match's bandwidth was not recomputed, because the plan gave too
+little of the output network.
+
+9 Status
 ========
 
 `signoff run signoff/beglna.toml` on this version reads SIGNOFF OPEN with
-lna_core simulated from its extracted layout and every line and coil on the
-field solver's cross-section. Every row of the specification and every
-other project row is met, and two rows of the low-power mode (E2) are
-missed and stand in signoff/pending: its power over the mismatch seeds
-(7.47 mW against 7 mW) and its S21 at slow_hot (7.94 dB against 8 dB), with
-three recorded attempts at each in doc/notes/lp-power-gain.rst.
-`signoff run signoff/lna_core.toml` reads SIGNOFF PASS. The figures are in
-the results table of the README and in the datasheet. The Q2 base loop (R9,
-R10) keeps 4.10 ohm into c2 at fast_cold, held by the row c2_margin. The
-match over mismatch (R14) is met as extracted (S22 over the seeds -8.62 dB
-at slow_cold) and, by `make asdrawn` in `make test`, with Q2 split back
-into its drawn instances (-8.01 dB at slow_cold). With Q2 as drawn, S21
-over the seeds at slow_hot reads 10.87 dB, under the 11 dB that the lock
-holds at every corner since 2026-12-23 (11.10 dB as extracted). It stands
-in signoff/pending and belongs to the gain margin over the seeds, which
-is the next design step. The crossing runs of `make crossings` are kept in
+lna_core and the three leaves simulated from their extracted layouts and
+every line and coil on the field solver's cross-section. Every row of the
+specification and every other project row is met, s21_margin among them
+(11.61 dB over the seeds at slow_hot, 11.54 dB with Q2 as drawn), and two
+rows of the low-power mode are missed and stand in signoff/pending: its
+power over the mismatch seeds (8.02 mW against 7 mW, G2) and its S21 at
+slow_hot (7.71 dB against 8 dB). The core and each leaf read SIGNOFF PASS
+on their own configurations, and signoff/beglna_macro.toml reads SIGNOFF
+OPEN on its one tool row (E3), with `make density` standing in for it in
+`make test`. The figures are in the results table of the README and in the
+datasheet. The crossing runs of `make crossings` are kept in
 runs/crossings.txt, the field-solver runs in runs/em.txt and
-runs/em_drc.txt, and the rows at the solver's Q in runs/em_rows.txt. E3,
-E5, L3 and L7 stay open for the step that draws the macro.
+runs/em_drc.txt, and the rows at the solver's Q in runs/em_rows.txt. G1,
+the late thermal coupling of Qref to the cascode, is recorded and not
+simulated.

@@ -61,3 +61,15 @@ now meets the mode's 8 dB. At tt (``wake --corner tt --samples 20``) power
 is 14.59 mW and 16.31 mW at the worst seed, and lp power 6.91 mW. The
 mode's power over the seeds rose from 7.47 to 7.64 mW (sample 4), because
 Q1 now follows Qref2's draw more than Qref's, and stays listed.
+
+With the leaves drawn
+---------------------
+
+The drawn leaves' straps and the output leaf's capacitance took S21 at
+slow_hot from 12.65 to 12.22 dB, and the output match was centred again
+(the note on the leaf straps). The sign-off run of this version (``signoff
+run signoff/beglna.toml``, extracted core and leaves) reads S21 over the
+seeds of 11.61 dB at slow_hot, 0.11 dB over s21_margin, and 11.54 dB with
+Q2 as drawn (``make asdrawn``). Power is 14.59 mW at tt and 18.03 mW at the
+worst seed. The mode's S21 at slow_hot fell back to 7.71 dB, and its power
+over the seeds reads 8.02 mW (sample 6), both listed.

@@ -159,10 +159,21 @@ lna_input adds 16 fF at na. With the other two leaves extracted and
 lna_output from its schematic, the worst S11 at slow_hot read -10.00 dB,
 against -11.56 dB with all three from their schematics.
 
-4 Status
-========
+4 Fix
+=====
 
-Not mended in this step. The matches are centred again with the leaves
-later, together with other changes, and the rows missed meanwhile stand in
-signoff/pending with these figures. Rser's heads can be drawn with far
-less metal over the substrate, and Lo can be shortened for the rest.
+Rser was narrowed from 60 to 40 um, about 5 ohm in place of 3.3 ohm, which
+shortens its heads and their plates by a third and still carries 6 mA at
+0.22 mA/um. Lo was then centred at 291 um between slow_cold and fast_cold,
+with Q2 as extracted and as drawn, and Ro's drawn return to the supply node
+(426 um of Metal4 and Metal5) was added to the netlist. The tries, all on
+the extracted core and leaves at the four corners, nominal (``signoff sim
+signoff/beglna.toml sparam --samples 0``): with Rser at 60 um, Lo at 290 um
+read S22 of -6.76 dB at slow_cold and 260 um read -7.64 dB at fast_cold, so
+no length held both; with Rser at 30 um, 300 um read -9.24 dB at worst and
+S21 12.06 dB at slow_hot; with Rser at 40 um, 295 um read -9.67 dB at
+worst and 12.24 dB. Over the seeds, 295 um read -8.81 dB as extracted but
+-7.92 dB with Q2 as drawn, and 288 um -8.15 and -8.72 dB, so 291 um was
+kept. The sign-off run of this version reads S22 of -9.41 dB nominal and
+-8.56 dB over the seeds, and c2_margin 4.18 ohm at fast_cold (extracted
+core and leaves).
