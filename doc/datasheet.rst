@@ -15,8 +15,8 @@ drives a 50 ohm next stage, typically a mixer. One npn13G2 common-emitter
 stage under a common-base cascode gives the gain. A beta-helper current
 mirror sets the collector current from the chip's bias reference, about 20
 times the reference current. Q1 has sixteen emitters against Qref's one,
-and a 40 ohm rsil under Qref's emitter lifts the ratio by exp(IREF Re/Vt),
-which the rsil's temperature coefficient holds near 1.27 over temperature.
+and a 40 ohm rsil under Qref's emitter lifts the ratio, whose lift the
+rsil's temperature coefficient holds within about 1.5% from -40 to 85 C.
 sg13_hv switches clamp both bases and open the reference input when the
 macro is disabled. A low-power mode (lp high) halves the collector current
 for a receiver that listens at reduced gain (section 14).

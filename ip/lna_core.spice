@@ -8,7 +8,7 @@
 * Cascode
 * ==============================================================================
 
-* common emitter, 16 emitters at 360 uA each. The kit draws each instance's
+* common emitter, 16 emitters at about 370 uA each. The kit draws each instance's
 * area with a 10% sigma whatever its Nx, and Q1's junction capacitance sets
 * S11, so eight instances of two emitters average the draw down to 3.5%.
 XQ1a  c1  b1  e1  vss  npn13G2 Nx=2
@@ -104,9 +104,10 @@ XRc   hb   cref vss rppd w=1u l=10.8u
 * than Q1 to keep that tail near 1%; at 1.25 Vce1 it reached 2% at slow_cold.
 XQref cref bref eref vss npn13G2 Nx=1
 
-* 40 ohm of rsil under Qref's emitter lifts the mirror by exp(Iref Re/Vt),
-* 1.27 at 285 uA, so Q1 runs 20:1 while both references still set 16:2 with
-* lp high, where each carries half as much. rsil's 3100 ppm/K is close to
+* 40 ohm of rsil under Qref's emitter lifts the mirror above 16:1 by up to
+* exp(Iref Re/Vt); Q1's own emitter resistance and self-heating take part of
+* that back, and Q1 runs near 20:1 at 285 uA (bias bench), while with lp high
+* the undegenerated Qref2 sets Q1 near 16:2. rsil's 3100 ppm/K is close to
 * Vt's own 1/T, so the lift holds over temperature.
 XRe1  eref vss  vss  rsil w=2u l=10u
 

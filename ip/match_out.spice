@@ -55,8 +55,8 @@ Xac2   c2r   tc2   access
 Xtlo1  tc2   no    vss swcpw len=30u
 
 * S-CPW stub shorted by Cdd, resonates the output node at 30 GHz with the
-* substrate capacitance of Q2, the extracted wiring on c2 and the 10 fF of
-* Rser. A stub has about 1.4 times the susceptance slope of a lumped coil of
+* substrate capacitance of Q2, the extracted wiring on c2 and Rser's drawn
+* heads. A stub has about 1.4 times the susceptance slope of a lumped coil of
 * the same reactance, so the output band is narrower than with a coil. With
 * the leaves extracted, 291 um centres it between slow_cold and fast_cold
 * (372 um before the leaves were drawn).
